@@ -1,0 +1,52 @@
+KIT ?= ihp-sg13g2
+CONFIG := signoff/mostrand.toml
+CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl
+
+.PHONY: all mag lef extract signoff test floorplans update kit clean
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+
+all: signoff
+
+kit:
+	@if [ "$(KIT)" != "ihp-sg13g2" ]; then \
+	  echo "mostrand is drawn for ihp-sg13g2 only; KIT=$(KIT) is refused" >&2; exit 1; fi
+	@if [ ! -r "$(MAGICRC)" ]; then \
+	  echo "no Magic set-up for $(KIT) at $(MAGICRC)" >&2; exit 1; fi
+
+mag: $(GDS)
+
+$(GDS): build/gds/%.gds: $(TEMPLATE) $$(wildcard cells/$$*/$$*.tcl) | kit
+	@mkdir -p build/log
+	@CELL=$* $(MAGIC) cells/build.tcl > build/log/mag_$*.log 2>&1 \
+	  || { grep '^mag:' build/log/mag_$*.log >&2 || tail -5 build/log/mag_$*.log >&2; \
+	       echo "make mag: cell $* failed, see build/log/mag_$*.log" >&2; exit 1; }
+	@test -s $@ || { echo "make mag: cell $* wrote no GDS" >&2; exit 1; }
+
+lef: build/lef/mostrand.lef
+
+build/lef/mostrand.lef: $(GDS) cells/lef.tcl
+	tclsh cells/lef.tcl $(CELLS)
+
+extract: $(GDS)
+	signoff extract $(CONFIG)
+
+signoff: mag lef extract
+	signoff run $(CONFIG)
+
+update: lef
+	cp build/lef/mostrand.lef build/lef/site.lef lef/
+
+test:
+	tclsh tests/all.tcl
+
+floorplans: mag
+	$(MAKE) -f tests/cases/floorplans.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+module fill ();
+endmodule

@@ -1,0 +1,369 @@
+namespace eval template {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    # row and site
+    variable site_name    mostrand_hv
+    variable site_width   0.48
+    variable row_height   6.72
+
+    # supply rails
+    variable rail_width   0.48
+    variable vddl_y       1.68
+    variable vddl_width   0.30
+
+    # wells
+    variable band_bottom  4.24
+    variable band_over    0.77
+    variable island_bottom 0.90
+    variable island_top   2.44
+    variable island_side  0.90
+    variable island_finger 0.30
+
+    # edge strips and the taps that may straddle them
+    variable vdd_strip    0.60
+    variable vss_strip    0.36
+    variable edge_tap     0.30
+    variable edge_tap_inset 0.62
+
+    # thick oxide cut-outs
+    variable cutout_edge  0.43
+    variable cutout_activ 0.27
+    variable cutout_gate  0.34
+    variable oxide_over   0.43
+
+    # thick-oxide device zones
+    variable nwell_to_nplus 0.62
+    variable nwell_over_pplus 0.62
+
+    # tracks of the kit's routing grid
+    variable metal1_pitch 0.42
+    variable tracks       16
+
+    variable width 0
+    variable cutouts {}
+    variable pins {}
+}
+
+proc template::rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc template::pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
+    variable pins
+    if {$name ni $pins} {
+        lappend pins $name
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.1 0 0 0 c $layer
+    port make
+    port use $use
+    port class $class
+}
+
+proc template::on_track {x} {
+    variable site_width
+    return [expr {abs($x / $site_width - round($x / $site_width)) < 1e-6}]
+}
+
+proc template::begin {cell sites {class CORE}} {
+    variable site_name
+    variable site_width
+    variable row_height
+    variable width
+    variable cutouts
+
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "$cell: width must be a whole number of sites, got '$sites'"
+    }
+    set width [expr {$sites * $site_width}]
+    set cutouts {}
+    variable pins {}
+
+    load $cell -silent
+    select top cell
+    erase *
+    units microns
+    snap internal
+    units internal
+    property FIXED_BBOX "0 0 [to_internal $width] [to_internal $row_height]"
+    units microns
+    property LEFclass $class
+    property LEFsite $site_name
+    property LEFsymmetry "Y"
+    return $width
+}
+
+proc template::to_internal {um} {
+    return [expr {round($um / 0.005)}]
+}
+
+proc template::rails {} {
+    variable width
+    variable row_height
+    variable rail_width
+    variable vddl_y
+    variable vddl_width
+
+    set half [expr {$rail_width / 2.0}]
+    rect metal1 0 -$half $width $half
+    pin VSS metal1 0 -$half $width $half ground inout
+    rect metal1 0 [- $row_height $half] $width [+ $row_height $half]
+    pin VDD metal1 0 [- $row_height $half] $width [+ $row_height $half] power inout
+
+    set half [expr {$vddl_width / 2.0}]
+    rect metal2 0 [- $vddl_y $half] $width [+ $vddl_y $half]
+    pin VDDL metal2 0 [- $vddl_y $half] $width [+ $vddl_y $half] power inout
+}
+
+proc template::band {} {
+    variable width
+    variable row_height
+    variable band_bottom
+    variable band_over
+    rect nwell 0 $band_bottom $width [+ $row_height $band_over]
+}
+
+proc template::island {x1 x2} {
+    variable width
+    variable island_bottom
+    variable island_top
+    variable island_side
+    if {$x1 < $island_side - 1e-6 || $x2 > $width - $island_side + 1e-6} {
+        error "island $x1 to $x2 lies within $island_side um of a side edge"
+    }
+    rect nwell $x1 $island_bottom $x2 $island_top
+}
+
+# Edge taps straddle the rail edge, so the flipped row beyond lays its own
+# over them. Their contacts sit on the edge at x = 0.48 k, where a mirrored or
+# shifted neighbour's contacts either coincide or keep a full site apart, and a
+# VDD tap ends 0.62 um inside the side edges for the band's enclosure (NW.e1).
+proc template::edge_contacts {x1 x2 y} {
+    variable site_width
+    set size [dict get $sg13g2::ruleset contact_size]
+    set surround [dict get $sg13g2::ruleset diff_surround]
+    set reach [expr {$size / 2.0 + $surround}]
+    set centres {}
+    set k [expr {int(ceil(($x1 + $reach) / $site_width - 1e-6))}]
+    for {} {$k * $site_width + $reach <= $x2 + 1e-6} {incr k} {
+        lappend centres [list [expr {$k * $site_width}] $y]
+    }
+    if {$centres eq ""} {
+        error "edge tap from $x1 to $x2 holds no contact on a site boundary"
+    }
+    return $centres
+}
+
+proc template::vdd_edge_tap {{x1 ""} {x2 ""}} {
+    variable width
+    variable row_height
+    variable edge_tap
+    variable edge_tap_inset
+    if {$x1 eq ""} { set x1 $edge_tap_inset }
+    if {$x2 eq ""} { set x2 [- $width $edge_tap_inset] }
+    if {$x1 < $edge_tap_inset - 1e-6 || $x2 > $width - $edge_tap_inset + 1e-6} {
+        error "VDD edge tap $x1 to $x2 comes closer than $edge_tap_inset um to a side edge"
+    }
+    set half [expr {$edge_tap / 2.0}]
+    devices::ntap $x1 [- $row_height $half] $x2 [+ $row_height $half] \
+        [edge_contacts $x1 $x2 $row_height]
+}
+
+proc template::vss_edge_tap {} {
+    variable width
+    variable edge_tap
+    set half [expr {$edge_tap / 2.0}]
+    devices::ptap 0 -$half $width $half [edge_contacts 0 $width 0]
+}
+
+# A guard ring of ntap1 in the band, from x1 to x2 and from y up to the VDD
+# edge, whose top segment is the cell's VDD edge tap. Metal1 runs over the
+# side segments to the VDD rail and stays off the bottom segment, where
+# signals leave the ring.
+proc template::ring {x1 x2 y} {
+    variable row_height
+    variable edge_tap
+    variable band_bottom
+    variable nwell_over_pplus
+    set t $edge_tap
+    set top [- $row_height [/ $edge_tap 2.0]]
+    if {$y < $band_bottom + $nwell_over_pplus - 1e-6} {
+        error "ring at y = $y lies within $nwell_over_pplus um of the band's lower edge"
+    }
+    vdd_edge_tap
+    devices::ntap $x1 $y $x2 [+ $y $t] {}
+    foreach side [list $x1 [- $x2 $t]] {
+        set xa $side
+        set xb [+ $side $t]
+        devices::ntap $xa $y $xb $top [devices::contacts_along $xa $y $xb [- $top $t]]
+        set middle [expr {$side + $t / 2.0}]
+        rect metal1 [- $middle 0.08] [+ $y 0.02] [+ $middle 0.08] $row_height
+    }
+}
+
+proc template::cutout {x1 y1 x2 y2} {
+    variable cutouts
+    variable width
+    variable row_height
+    variable cutout_edge
+    set eps 1e-6
+    if {$x1 < $cutout_edge - $eps || $y1 < $cutout_edge - $eps
+        || $x2 > $width - $cutout_edge + $eps
+        || $y2 > $row_height - $cutout_edge + $eps} {
+        error "cut-out $x1 $y1 $x2 $y2 lies within $cutout_edge um of a cell edge"
+    }
+    lappend cutouts [list $x1 $y1 $x2 $y2]
+}
+
+# ThickGateOx over the whole cell less the cut-outs, as Magic mask hints.
+# Magic 8.3 writes the hint into the GDS but not into the .mag, so the
+# GDS written in the same run is the layout of record.
+proc template::thick_oxide {} {
+    variable width
+    variable row_height
+    variable cutouts
+    variable oxide_over
+
+    set xs [list 0 $width]
+    foreach c $cutouts {
+        lappend xs [lindex $c 0] [lindex $c 2]
+    }
+    set xs [lsort -real -unique $xs]
+    set hints {}
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        set holes {}
+        foreach c $cutouts {
+            lassign $c cx1 cy1 cx2 cy2
+            if {$cx1 <= $xa + 1e-6 && $cx2 >= $xb - 1e-6} {
+                lappend holes [list $cy1 $cy2]
+            }
+        }
+        set y -$oxide_over
+        foreach hole [lsort -real -index 0 $holes] {
+            lassign $hole hy1 hy2
+            if {$hy1 > $y} {
+                lappend hints [to_internal $xa] [to_internal $y] [to_internal $xb] [to_internal $hy1]
+            }
+            set y [max $y $hy2]
+        }
+        if {$y < $row_height + $oxide_over} {
+            lappend hints [to_internal $xa] [to_internal $y] [to_internal $xb] [to_internal [+ $row_height $oxide_over]]
+        }
+    }
+    units internal
+    property MASKHINTS_THKOX $hints
+    units microns
+}
+
+# Ports are numbered signals first, in the order drawn, then VDD, VDDL and
+# VSS, which is the order of every .subckt line in cells/.
+proc template::finish {} {
+    variable pins
+    thick_oxide
+
+    set supplies {VDD VDDL VSS}
+    set order {}
+    foreach name $pins {
+        if {$name ni $supplies} {
+            lappend order $name
+        }
+    }
+    lappend order {*}$supplies
+    set index 100
+    foreach name $order {
+        port $name index [incr index]
+    }
+    set index 0
+    foreach name $order {
+        port $name index [incr index]
+    }
+    select top cell
+}
+
+# Each row names a template item, its value in um, the kit rule that bounds
+# it and that rule's value as read from the kit's DRC table. The value must
+# not be less than the bound.
+proc template::rule_rows {rules} {
+    foreach name {site_width row_height rail_width vddl_width band_bottom band_over
+                  island_bottom island_top island_side island_finger vss_strip vdd_strip
+                  edge_tap edge_tap_inset cutout_edge cutout_activ cutout_gate
+                  oxide_over metal1_pitch tracks} {
+        variable $name
+    }
+    foreach rule {NW_b1 NW_c1 NW_e1 NW_f1 Act_b TGO_a TGO_b TGO_d TGO_e TGO_f M1_a Mn_a} {
+        if {![dict exists $rules $rule]} {
+            error "the kit's rule table has no $rule"
+        }
+    }
+    set r $rules
+    set half_tap [expr {$edge_tap / 2.0}]
+    set rows {}
+    lappend rows [list "row height in tracks" [expr {$row_height / $metal1_pitch}] "whole tracks" $tracks]
+    lappend rows [list "island to band" [expr {$band_bottom - $island_top}] NW.b1 [dict get $r NW_b1]]
+    lappend rows [list "island to VSS edge, both rows" [expr {2 * $island_bottom}] NW.b1 [dict get $r NW_b1]]
+    lappend rows [list "island to side edge, both cells" [expr {2 * $island_side}] NW.b1 [dict get $r NW_b1]]
+    lappend rows [list "island over a thick PMOS finger" [expr {($island_top - $island_bottom - $island_finger) / 2.0}] NW.c1 [dict get $r NW_c1]]
+    lappend rows [list "VSS edge tap to island" [expr {$island_bottom - $half_tap}] NW.f1 [dict get $r NW_f1]]
+    lappend rows [list "band over the VDD edge tap" [expr {$band_over - $half_tap}] NW.e1 [dict get $r NW_e1]]
+    lappend rows [list "VDD edge tap inset" $edge_tap_inset NW.e1 [dict get $r NW_e1]]
+    lappend rows [list "VDD edge tap to other diffusion" [expr {$vdd_strip - $half_tap}] Act.b [dict get $r Act_b]]
+    lappend rows [list "VSS edge tap to other diffusion" [expr {$vss_strip - $half_tap}] Act.b [dict get $r Act_b]]
+    lappend rows [list "VDD edge taps of two rows" [edge_tap_gap] Act.b [dict get $r Act_b]]
+    lappend rows [list "cut-out to edge, both cells" [expr {2 * $cutout_edge}] TGO.f [dict get $r TGO_f]]
+    lappend rows [list "cut-out to edge, both cells" [expr {2 * $cutout_edge}] TGO.e [dict get $r TGO_e]]
+    lappend rows [list "cut-out around thin Activ" $cutout_activ TGO.b [dict get $r TGO_b]]
+    lappend rows [list "cut-out around thin gate" $cutout_gate TGO.d [dict get $r TGO_d]]
+    lappend rows [list "oxide past an edge tap" [expr {$oxide_over - $half_tap}] TGO.a [dict get $r TGO_a]]
+    lappend rows [list "rail width" $rail_width M1.a [dict get $r M1_a]]
+    lappend rows [list "VDDL rail width" $vddl_width M2.a [dict get $r Mn_a]]
+    return $rows
+}
+
+# The least positive gap between the ends of two VDD edge taps that meet
+# across the VDD edge, with cells on the site grid. A gap of zero or less is
+# an overlap, which merges.
+proc template::edge_tap_gap {} {
+    variable edge_tap_inset
+    variable site_width
+    set least 1e9
+    for {set k 0} {$k < 100} {incr k} {
+        set gap [expr {2 * $edge_tap_inset - $k * $site_width}]
+        if {$gap > 1e-6 && $gap < $least} {
+            set least $gap
+        }
+    }
+    return $least
+}
+
+proc template::rule_failures {rules} {
+    set failures {}
+    foreach row [rule_rows $rules] {
+        lassign $row item value rule bound
+        if {$rule eq "whole tracks"} {
+            if {abs($value - $bound) > 1e-6} {
+                lappend failures [format "%s is %.3f, not %s" $item $value $bound]
+            }
+        } elseif {$value < $bound - 1e-6} {
+            lappend failures [format "%s is %.3f um, below %s %.3f um" $item $value $rule $bound]
+        }
+    }
+    return $failures
+}
+
+proc template::kit_rules {path} {
+    package require json
+    if {![file readable $path]} {
+        error "no kit rule table at $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {[catch {json::json2dict $text} table]} {
+        error "cannot read the kit rule table $path: $table"
+    }
+    if {![dict exists $table drc_rules]} {
+        error "the kit rule table $path has no drc_rules"
+    }
+    return [dict get $table drc_rules]
+}

@@ -1,0 +1,392 @@
+======================
+Design review findings
+======================
+
+This document is the project's record of the findings of the plan's design
+review, R1 to R12, and of one further case, S1, which came from a second
+reading of the architecture plan. Each finding has a short section that gives
+the failing case, the severity, the fix, the status and the test or run that
+covers it.
+
+A finding is covered when ``make test`` or ``signoff run
+signoff/mostrand.toml`` holds a test or a check that fails on its failing case.
+Where that test is not built yet, the entry names the key under which
+signoff/pending holds it. Keys of the form ``mostrand:CHECK:ITEM`` are items
+that signoff judges, and keys of the form ``plan:KIND:NAME`` are the project's
+own items, which signoff cannot see. The issue that lands a covering test
+writes the test's name into the entry and brings its status up to date, and it
+removes the key from signoff/pending in the same change.
+
+State of the library
+====================
+
+Only tap, fill and inv_x1 are drawn. They pass drc, abutment, lvs, pex, lef and
+original in ``signoff run signoff/mostrand.toml``. Device floorplans of lsup_x1
+and lsdn_x1 are being drawn as test cases under tests/cases/ to confirm the
+16-track row, and ``make floorplans`` runs signoff's drc and abutment on them
+through tests/cases/floorplans.toml. No characteriser, hardening deck, template
+check, bench or block exists yet.
+
+R1. Ringed PMOS pair in the VDD band
+====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The kit's generator draws a ring W + 1.48 um tall around a thick-oxide
+       PMOS. In the 13-track row the band was 3.36 um tall, and with 0.62 um
+       of NWell under the ring (NW.e1) a 0.46 um finger reached 5.92 um, above
+       the 5.46 um cell edge. Not even a 0.15 um finger fitted.
+   * - Severity
+     - High.
+   * - Fix
+     - The row is 16 tracks (6.72 um) high. The ring's top segment straddles
+       the VDD edge inside the edge strip, which holds only VDD ntap
+       diffusion. A finger inside a ring is at most 0.53 um wide.
+   * - Status
+     - Partly covered. The row height and the VDD edge strip are built into
+       the template and drawn in tap, fill and inv_x1. The ringed pair exists
+       only in the lsup_x1 floorplan.
+   * - Covered by
+     - ``signoff run signoff/mostrand.toml --only drc,abutment`` on tap, fill
+       and inv_x1, and ``make floorplans`` on the lsup_x1 floorplan. The drawn
+       lsup_x1 with its ring is not built yet, so drc and abutment on it in
+       the library's own run are held under plan:cell:lsup_x1.
+
+R2. Well of lsdn_x1's thick-oxide PMOS
+======================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - A 1.25 um island left 0.01 um of diffusion once NW.c1's 0.62 um was
+       kept on both sides, so the PMOS of lsdn_x1's first stage had to sit in
+       the VDD band. There its body is at 3.0 V at the slow corner and it
+       gives 4 nA instead of 9 uA. The inner node then settles at -0.3 V, and
+       with VDD off its source junction carries about 140 uA into the
+       unpowered band.
+   * - Severity
+     - High.
+   * - Fix
+     - VDDL islands are 1.54 um tall and hold 0.30 um thick-oxide fingers.
+       lsdn_x1's first-stage PMOS sits in an island.
+   * - Status
+     - Not built yet. The island is part of the template, but lsdn_x1 exists
+       only as a floorplan.
+   * - Covered by
+     - Not built yet. lsdn_x1, and with it signoff logic on lsdn_x1 at both
+       corners, is held under plan:cell:lsdn_x1, and the supply_order bench
+       with VDD off and VDDL up under plan:bench:supply_order.
+
+R3. NWell islands across the VSS edge
+=====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - With islands 0.31 um from the VSS edge, the islands of two flipped rows
+       faced each other 0.62 um apart. The abutment check joins no VDDL
+       rails, so the two islands are different nets and the kit's DRC reports
+       NW.b1 (1.8 um). Mirrored thin-oxide cut-outs also left a 0.70 um strip
+       of ThickGateOx against TGO.f (0.86 um), and a ptap under the VSS rail
+       came 0.16 um from an island against NW.f1 (0.62 um).
+   * - Severity
+     - High.
+   * - Fix
+     - Islands keep 0.90 um from the VSS edge and from both side edges.
+       Thin-oxide cut-outs keep 0.43 um from every cell edge, and the VSS edge
+       strip holds only ptap diffusion.
+   * - Status
+     - Partly covered. The template procedures refuse to draw an island or a
+       cut-out inside these margins, which stops the build but is not a test.
+   * - Covered by
+     - ``signoff run signoff/mostrand.toml --only drc,abutment`` on tap, fill
+       and inv_x1 covers the VSS edge strip. ``make floorplans`` covers the
+       islands and cut-outs of the lsup_x1 and lsdn_x1 floorplans in every
+       pair and flip. The drawn shifters in the library's own abutment run are
+       not built yet and are held under plan:cell:lsup_x1 and
+       plan:cell:lsdn_x1. The template check's island and cut-out margins are
+       held under plan:check:template.
+
+R4. Critical charge of lsdn_x1
+==============================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The node between lsdn_x1's stages is held high by the first-stage
+       thick-oxide PMOS at 1.08 V. With a 1.2 um PMOS it upsets at 7 fC, or
+       9 fC with 2 fF of wiring, which misses the 10 fC row. A hand estimate
+       of 3 fF times 0.54 V plus 8.8 uA times 0.4 ns gives about 5 fC and
+       agrees. A 2.4 um PMOS gives 10 to 12 fC and a 4.8 um PMOS 15 to 20 fC.
+   * - Severity
+     - High.
+   * - Fix
+     - The first-stage PMOS is at least 2.4 um wide in 0.30 um fingers, and
+       seu_lsdn_x1 runs before lsdn_x1's layout is frozen. The row stays at
+       10 fC.
+   * - Status
+     - Not built yet.
+   * - Covered by
+     - Not built yet. The specification row qcrit_lsdn_x1 is held under
+       mostrand:spec:qcrit_lsdn_x1 and the seu_lsdn_x1 bench under
+       plan:bench:seu_lsdn_x1.
+
+R5. VDDL Metal1 in the template check
+=====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - Cont lands only on Metal1, so in lsup_x1, lsdn_x1, lsupen_x1 and
+       lsup_x4 the thin-oxide PMOS source and the island's ntap1 reach the
+       Metal2 rail through VDDL Metal1 and Via1. A template check that banned
+       VDDL Metal1 outright would fail every clean shifter.
+   * - Severity
+     - Medium.
+   * - Fix
+     - VDDL Metal1 is allowed inside a cell, but not within 0.5 um of the top
+       or bottom edge and not touching a side edge. The VDDL pin is Metal2
+       only.
+   * - Status
+     - Not built yet.
+   * - Covered by
+     - Not built yet. The template check's tests hold the clean lsup_x1 as a
+       case that must pass and a VDDL Metal1 rail as a case that must fail,
+       under plan:check:template. The planted fault "VDDL moved onto a Metal1
+       rail" is held under plan:fault:vddl_metal1.
+
+R6. Sense of the LVDS enable path
+=================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - lsup_x1, isolo_x1, inv_x1 and inv_x4 gave ``TXOFF = TXEN & !ISO``, so
+       ISO high turned the driver on. The routed check judges only DRC and
+       LVS and would not have caught it.
+   * - Severity
+     - Medium.
+   * - Fix
+     - lsup_x1, isolo_x1 and inv_x4 give ``TXOFF = !TXEN | ISO``, and inv_x1
+       gives TXON.
+   * - Status
+     - Not built yet.
+   * - Covered by
+     - Not built yet. A gate-level test of the routed block's netlist in
+       Icarus Verilog with ISO high and EN low is held under
+       plan:test:gate_level, and the routed block under mostrand:routed.
+
+R7. Ends of the search ranges
+=============================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The kit's sg13g2_LevelUp stops toggling above about 780 Mbit/s, so a
+       first probe at 2.5 Gbit/s saw no edge and the failed measure voided
+       the run. sg13g2_inv_1 still toggles at 5 Gbit/s, so the old top bound
+       would have been read as its rate. A +1 pC pulse into isolo_x1's series
+       NMOS node drives it to 9.7 V without an upset, and the old search would
+       have returned 1000 fC as a critical charge.
+   * - Severity
+     - Medium.
+   * - Fix
+     - Every search simulates the top of its range first. A toggle probe with
+       no output crossing, or with fewer than 8, counts as outside the
+       window, and the toggle range runs to 20 Gbit/s. A node with no upset
+       up to 1 pC is printed as such and kept out of the least value. A search
+       that ends at a bound prints the bound with "at least". A node with N+
+       drain diffusion is struck from the node to VSS, and a node with P+
+       drain diffusion from its NWell net into the node.
+   * - Status
+     - Not built yet.
+   * - Covered by
+     - Not built yet. Tests of the toggle search and of the critical-charge
+       search, each with a case beyond either end of its range, are to run in
+       ``make test``. They are held under plan:bench:toggle,
+       plan:bench:toggle_inv and plan:bench:seu_isolo_x1.
+
+R8. Cross-check of the toggle rate
+==================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - sg13g2_LevelUp's 71 ps difference between rise and fall delay predicts
+       1.41 Gbit/s, but the cell leaves the duty-cycle window near
+       550 Mbit/s, where the bit time meets its 1.3 ns delay. For a balanced
+       lsup_x4 that prediction has no limit at all.
+   * - Severity
+     - Medium.
+   * - Fix
+     - The duty cycle at 160 Mbit/s is compared, within 0.5 points, with 50 %
+       less the delay difference over twice the bit time. For sg13g2_LevelUp
+       both the prediction and the simulation give 49.43 %. The rate is
+       compared with a fixed sweep of 16 rates, which must bracket the
+       bisection result within one sweep step.
+   * - Status
+     - Not built yet.
+   * - Covered by
+     - Not built yet. The toggle bench's own test is held under
+       plan:bench:toggle. The rate itself is judged by the specification row
+       toggle_rate, held under mostrand:spec:toggle_rate.
+
+R9. Tap distance at the row starts
+==================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - OpenROAD's tapcell places taps in a checkerboard at twice the given
+       distance and puts no tap at x = 0. With a distance of 35 um, N+ at the
+       west end of a row, where the shifters sit, lay 35 um or more from a
+       tie, against LU.b's 20 um.
+   * - Severity
+     - Medium.
+   * - Fix
+     - The block uses ``tapcell -distance 17`` with the tap cell, which is
+       1.92 um wide, as the end cap of every row.
+   * - Status
+     - Not built yet, because the block does not exist.
+   * - Covered by
+     - Not built yet. signoff routed, which runs the kit's DRC on the block,
+       is held under mostrand:routed. The tap rule of ``signoff run --early``
+       on the placed block is held under plan:block:central. signoff drc
+       already places each row cell between taps, but that does not reach the
+       row starts that this finding is about.
+
+R10. Pin access tracks
+======================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - sg13g2_tech.lef puts the Metal2 tracks at x = 0.48 k um. A Via1 at
+       x = 0.24 um lay 0.04 um from wires on both neighbouring tracks, against
+       M2.b's 0.21 um, and blocked two tracks.
+   * - Severity
+     - Medium.
+   * - Fix
+     - Access points lie on x = 0.48 k um inside the cell. Routes that cross a
+       row use Metal4, because the VDDL rail closes Metal2 once per row.
+   * - Status
+     - Not built yet. The pins of inv_x1 span the tracks at x = 0.96 um and
+       x = 1.44 um, but no check holds any cell to the rule.
+   * - Covered by
+     - Not built yet. The template check's pin rule is held under
+       plan:check:template and the routed block under mostrand:routed.
+
+R11. Transient step of the characteriser
+========================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - A 30 ns run of an eight-device thick-oxide shifter takes 3.6 s at a
+       1 ps step and 0.65 s at 5 ps. The 1,300 runs of the library at 1 ps
+       would take about 18 minutes on 2 cores, against the 10 minutes
+       budgeted for characterisation.
+   * - Severity
+     - Medium.
+   * - Fix
+     - The characteriser's transient runs use a largest step of 5 ps, which
+       stays within the 5 % or 2 ps that signoff arcs allows.
+   * - Status
+     - Not built yet, because there is no characteriser.
+   * - Covered by
+     - Not built yet. signoff arcs is held under mostrand:arcs, and the
+       characteriser and the Liberty files it writes under mostrand:liberty.
+       The characterisation time is to be recorded in doc/budget.rst when the
+       characteriser lands.
+
+R12. ThickGateOx across abutments
+=================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - No Magic layer paints ThickGateOx. Magic's GDS output derives it from
+       thick-oxide diffusion bloated by 0.27 um, so a thick NMOS drawn alone
+       came out with 44/0 around its diffusion only, and a fill cell has
+       none. Two cells abutted across a 0.48 um fill cell then leave a
+       ThickGateOx gap under TGO.e's 0.86 um. This case was found while the
+       other findings were checked against the kit's Magic technology, and
+       not by a reviewer.
+   * - Severity
+     - High.
+   * - Fix
+     - The template draws ThickGateOx over the whole cell less the thin-oxide
+       cut-outs, as Magic mask hints in the cell property MASKHINTS_THKOX.
+       The hints reach 0.43 um past both rail edges, so every abutment, fill
+       cells included, has continuous ThickGateOx. Magic 8.3.629 writes the
+       hint into the GDS but drops it from the saved .mag. The GDS written in
+       the same Magic run is therefore the layout that signoff reads. Tap
+       strips along both rails, the plan's other option, were not adopted.
+   * - Status
+     - Partly covered.
+   * - Covered by
+     - ``signoff run signoff/mostrand.toml --only drc,abutment`` on tap, fill
+       and inv_x1, and ``make floorplans`` on the lsup_x1 and lsdn_x1
+       floorplans, whose cut-outs are holes in the hint. The abutment check
+       lays the cells in rows that chain every pair in every flip, which
+       puts fill cells between other cells. The template check's ThickGateOx
+       rule is not built yet and is held under plan:check:template. The block
+       GDS must take each cell from its GDS and not from its .mag, and signoff
+       routed will cover that under mostrand:routed once the block exists.
+
+S1. Up-shifter pull-downs at the cold contention corner
+=======================================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The up-shifters lsup_x1, lsupen_x1 and lsup_x4 are sized and signed
+       off at the slow corner (ss, 125 C), but their pull-downs are weakest
+       against the PMOS pair when cold. A thick-oxide threshold near 0.7 V
+       rises by about 1 mV/K on cooling. From 125 C to -40 C the overdrive of
+       a pull-down with 1.08 V on its gate therefore falls from about 0.45 V
+       to 0.28 V, and the pull-down loses about 2.5 times in strength
+       relative to the PMOS. VDD at 3.3 V with VDDL at 1.08 V, which
+       independent supplies allow, makes it worse. The plan first simulates
+       -40 C in build step 9 and never pairs these two supplies.
+   * - Severity
+     - High.
+   * - Fix
+     - Every up-shifter is also sized at a cold contention corner, at VDDL
+       1.08 V, VDD 3.3 V and -40 C, once with the sf process (slow NMOS and
+       fast PMOS) and once with ss. A full-swing switching test at that corner
+       gates the project's own bench from the cell's first layout on.
+   * - Status
+     - Not built yet, because no up-shifter is drawn.
+   * - Covered by
+     - Not built yet. The switching test is held under
+       plan:bench:cold_contention. The locked limits name only the typ and
+       slow corners, so this corner is run by the project's own bench and not
+       by signoff spec.

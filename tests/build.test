@@ -1,0 +1,84 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval build_cases {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cases [file join $root tests cases]
+    variable output [file join $root build test mag_[pid]]
+}
+
+proc build_cases::magicrc {} {
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+}
+
+# Runs a command from the repository root with an empty stdin and returns its
+# exit status and stderr. A command that cannot be started raises an error,
+# so a missing tool fails the test instead of passing for a refusal.
+proc build_cases::run {args} {
+    variable root
+    variable output
+    file mkdir $output
+    set errors [file join $output stderr.txt]
+    set here [pwd]
+    cd $root
+    set status 0
+    try {
+        exec {*}$args << {} > [file join $output stdout.txt] 2> $errors
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+    }
+    set channel [open $errors]
+    set text [read $channel]
+    close $channel
+    return [list $status $text]
+}
+
+# Builds one cell from its own folder into the test tree and returns the exit
+# status, the build's own messages and any GDS it wrote.
+proc build_cases::build {cell folder} {
+    variable root
+    variable output
+    lassign [run env CELL=$cell CELL_DIR=$folder BUILD_DIR=$output \
+        magic -dnull -noconsole -rcfile [magicrc] [file join $root cells build.tcl]] status text
+    set messages [lsearch -all -inline -glob [split $text \n] "mag: *"]
+    set written [glob -nocomplain -directory [file join $output gds] *.gds]
+    return [list $status [join $messages \n] $written]
+}
+
+# tools
+test build-1.1 {magic, make and env are installed} -body {
+    lmap tool {magic make env} {
+        if {[auto_execok $tool] ne ""} continue
+        set tool
+    }
+} -result {}
+
+test build-1.2 {the kit's Magic set-up is readable} -body {
+    file readable [build_cases::magicrc]
+} -result 1
+
+# broken cell sources
+test build-2.1 {a cell without a source file fails naming the cell} -body {
+    build_cases::build missing_source $build_cases::output
+} -match glob -result {1 {mag: missing_source: no source */missing_source.tcl} {}}
+
+test build-2.2 {a garbled cell source fails naming the cell} -body {
+    build_cases::build garbled_source [file join $build_cases::cases garbled_source]
+} -match glob -result {1 {mag: garbled_source: missing close-brace*} {}}
+
+test build-2.3 {a source without the cell's procedure fails naming the cell} -body {
+    build_cases::build bad_source [file join $build_cases::cases bad_source]
+} -match glob -result {1 {mag: bad_source: */bad_source.tcl defines no procedure bad_source} {}}
+
+# kit choice
+# MAKEFLAGS is dropped so that a -k or -n given to an outer make cannot change
+# how the inner one treats the refusal.
+test build-3.1 {make mag refuses KIT=nokit} -body {
+    lassign [build_cases::run env -u MAKEFLAGS make mag KIT=nokit] status text
+    list [expr {$status != 0}] [lsearch -all -inline -glob [split $text \n] "*nokit*refused*"]
+} -match glob -result {1 {{*KIT=nokit is refused*}}}
+
+file delete -force $build_cases::output
+cleanupTests

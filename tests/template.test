@@ -1,0 +1,187 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval template_cases {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cases [file join $root tests cases]
+    variable saved {}
+
+    # Each bounded row of template::rule_rows, with the template variable
+    # behind it and the way that variable moves to break the row's rule.
+    variable moves {
+        {island to band}                  NW.b1 island_top     up
+        {island to VSS edge, both rows}   NW.b1 island_bottom  down
+        {island to side edge, both cells} NW.b1 island_side    down
+        {island over a thick PMOS finger} NW.c1 island_finger  up
+        {VSS edge tap to island}          NW.f1 island_bottom  down
+        {band over the VDD edge tap}      NW.e1 band_over      down
+        {VDD edge tap inset}              NW.e1 edge_tap_inset down
+        {VDD edge tap to other diffusion} Act.b vdd_strip      down
+        {VSS edge tap to other diffusion} Act.b vss_strip      down
+        {VDD edge taps of two rows}       Act.b edge_tap_inset down
+        {cut-out to edge, both cells}     TGO.f cutout_edge    down
+        {cut-out to edge, both cells}     TGO.e cutout_edge    down
+        {cut-out around thin Activ}       TGO.b cutout_activ   down
+        {cut-out around thin gate}        TGO.d cutout_gate    down
+        {oxide past an edge tap}          TGO.a oxide_over     down
+        {rail width}                      M1.a  rail_width     down
+        {VDDL rail width}                 M2.a  vddl_width     down
+    }
+}
+
+source [file join $template_cases::root cells template.tcl]
+
+proc template_cases::kit {} {
+    variable kit
+    if {![info exists kit]} {
+        set kit [template::kit_rules [file join $::env(PDK_ROOT) ihp-sg13g2 \
+            libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]]
+    }
+    return $kit
+}
+
+proc template_cases::save {} {
+    variable saved [dict create]
+    foreach name [info vars ::template::*] {
+        dict set saved $name [set $name]
+    }
+}
+
+proc template_cases::restore {} {
+    variable saved
+    dict for {name value} $saved {
+        set $name $value
+    }
+}
+
+proc template_cases::failures_for {item rule} {
+    return [lsearch -all -inline -glob [template::rule_failures [kit]] "$item is * $rule *"]
+}
+
+proc template_cases::row {item rule} {
+    foreach row [template::rule_rows [kit]] {
+        if {[lindex $row 0] eq $item && [lindex $row 2] eq $rule} {
+            return $row
+        }
+    }
+    error "template::rule_rows has no row for $item against $rule"
+}
+
+# Moves one template variable by the kit's grid, one step at a time, until
+# the row's value first lies beyond its bound, and returns the failures named
+# for that row there. A row drawn at its limit is broken by the first 5 nm
+# step and a row with margin walks to its limit first. The walk reads the row
+# values rather than the failures, so a lax check in rule_failures shows up.
+proc template_cases::past_limit {item rule name direction} {
+    set grid [dict get [kit] grid]
+    set sign [dict get {up 1 down -1} $direction]
+    set start [set ::template::$name]
+    for {set steps 1} {$steps <= 1000} {incr steps} {
+        set ::template::$name [expr {$start + $sign * $steps * $grid}]
+        lassign [row $item $rule] - value - bound
+        if {$value < $bound - 1e-6} {
+            return [failures_for $item $rule]
+        }
+    }
+    error "$name moved $direction from $start by [expr {1000 * $grid}] um and $item stays within $rule"
+}
+
+# template as drawn
+test template-1.1 {the kit's rule table is readable} -body {
+    dict exists [template_cases::kit] NW_b1
+} -result 1
+
+test template-1.2 {the template as drawn meets every kit rule} -body {
+    template::rule_failures [template_cases::kit]
+} -result {}
+
+test template-1.3 {every bounded rule row has a case past its limit} -body {
+    set rows {}
+    foreach row [template::rule_rows [template_cases::kit]] {
+        lassign $row item value rule bound
+        if {$rule ne "whole tracks"} {
+            lappend rows [list $item $rule]
+        }
+    }
+    set cases {}
+    foreach {item rule name direction} $template_cases::moves {
+        lappend cases [list $item $rule]
+    }
+    list without_case [lmap row $rows {if {$row in $cases} continue; set row}] \
+        without_row [lmap case $cases {if {$case in $rows} continue; set case}]
+} -result {without_case {} without_row {}}
+
+# just past each limit
+set number 0
+foreach {item rule name direction} $template_cases::moves {
+    test template-2.[incr number] "$item fails $rule when $name moves $direction past the limit" -setup {
+        template_cases::save
+    } -body {
+        template_cases::past_limit $item $rule $name $direction
+    } -cleanup {
+        template_cases::restore
+    } -match glob -result [list "$item is * um, below $rule * um"]
+}
+
+test template-2.[incr number] {an island 1.79 um from the band fails NW.b1} -setup {
+    template_cases::save
+} -body {
+    set template::island_top [expr {$template::band_bottom - 1.79}]
+    template_cases::failures_for "island to band" NW.b1
+} -cleanup {
+    template_cases::restore
+} -result {{island to band is 1.790 um, below NW.b1 1.800 um}}
+
+test template-2.[incr number] {a row height off the track grid fails} -setup {
+    template_cases::save
+} -body {
+    set template::row_height [expr {$template::row_height + [dict get [template_cases::kit] grid]}]
+    lsearch -inline -glob [template::rule_failures [template_cases::kit]] "row height in tracks is *"
+} -cleanup {
+    template_cases::restore
+} -match glob -result "row height in tracks is *, not $template::tracks"
+
+# exactly at each limit
+test template-3.1 {an island 1.80 um from the band passes NW.b1} -setup {
+    template_cases::save
+} -body {
+    set template::island_top [expr {$template::band_bottom - 1.80}]
+    template_cases::failures_for "island to band" NW.b1
+} -cleanup {
+    template_cases::restore
+} -result {}
+
+# The rows the template draws at their limit are read from the kit's table.
+# When the table cannot be read, template-1.1 already fails.
+set number 1
+if {![catch {template::rule_rows [template_cases::kit]} rows]} {
+    foreach row $rows {
+        lassign $row item value rule bound
+        if {$rule eq "whole tracks" || abs($value - $bound) > 1e-6} {
+            continue
+        }
+        test template-3.[incr number] "$item at the $rule limit passes" -body {
+            template_cases::failures_for $item $rule
+        } -result {}
+    }
+}
+
+# kit rule table errors
+test template-4.1 {a missing rule table is an error} -body {
+    template::kit_rules [file join $template_cases::cases no_such_folder rules.json]
+} -returnCodes error -match glob -result "no kit rule table at */no_such_folder/rules.json"
+
+test template-4.2 {a garbled rule table is an error} -body {
+    template::kit_rules [file join $template_cases::cases rules_garbled.json]
+} -returnCodes error -match glob -result "cannot read the kit rule table */rules_garbled.json: *"
+
+test template-4.3 {a rule table without drc_rules is an error} -body {
+    template::kit_rules [file join $template_cases::cases rules_without_drc_rules.json]
+} -returnCodes error -match glob -result "the kit rule table */rules_without_drc_rules.json has no drc_rules"
+
+test template-4.4 {a rule table without NW_b1 is an error naming NW_b1} -body {
+    set rules [template::kit_rules [file join $template_cases::cases rules_without_nw_b1.json]]
+    template::rule_failures $rules
+} -returnCodes error -result "the kit's rule table has no NW_b1"
+
+cleanupTests

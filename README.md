@@ -1,0 +1,71 @@
+# mostrand
+
+mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit. It sits at the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip, and every signal that crosses that boundary goes through one of its cells. The cells shift the level, isolate an unpowered side, withstand single-event strikes and carry the 160 Mbit/s serial stream.
+
+Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device generators. The cells share the site `mostrand_hv`, 0.48 um wide and 6.72 um high. VDD (3.3 V) and VSS are Metal1 rails on the top and bottom edges, and VDDL (1.2 V) is a Metal2 rail that runs through every cell.
+
+## Cells
+
+| cell | function | input domain | output domain |
+|---|---|---|---|
+| tap | NWell and substrate ties, end cap of every row | none | none |
+| fill | row continuity | none | none |
+| tie | constant outputs HI and LO | none | VDD |
+| inv_x1 | `Y = !A` | VDD | VDD |
+| inv_x4 | `Y = !A`, four fingers | VDD | VDD |
+| buf_x2 | `Y = A` | VDD | VDD |
+| lsup_x1 | `Y = A`, level shifter up | VDDL | VDD |
+| lsdn_x1 | `Y = A`, level shifter down | VDD | VDDL |
+| isolo_x1 | `Y = A & !ISO`, clamps low | VDD | VDD |
+| isohi_x1 | `Y = A \| ISO`, clamps high | VDD | VDD |
+| lsupen_x1 | `Y = A & EN`, level shifter up with enable | VDDL for A, VDD for EN | VDD |
+| lsup_x4 | `Y = A`, level shifter up for the serial lane | VDDL | VDD |
+
+Only tap, fill and inv_x1 are drawn so far. The other cells stand in signoff/pending until they land.
+
+## Building and signing off
+
+```
+make signoff
+make test
+```
+
+`make signoff` rebuilds every view from source and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It runs the project's own tests and ends with a line `N passed, N failed`.
+
+| target | does |
+|---|---|
+| `make mag` | draws every cell in Magic in batch, writing the .mag and the GDS to build/ |
+| `make lef` | writes build/lef/mostrand.lef and build/lef/site.lef |
+| `make extract` | runs `signoff extract`, which writes the netlist of each cell to build/extracted/ |
+| `make floorplans` | runs signoff's drc and abutment on the device floorplans of lsup_x1 and lsdn_x1 in tests/cases/ |
+| `make update` | copies the rebuilt LEF into lef/ for committing |
+| `make clean` | removes build/ |
+
+signoff reads the GDS in build/gds/ and never the .mag. Magic writes the ThickGateOx mask hints into the GDS but drops them from the saved .mag, so a layout taken from the .mag has gaps in ThickGateOx.
+
+## Tools
+
+- Magic 8.3, with the kit's ihp-sg13g2 technology files under `PDK_ROOT`
+- KLayout with its Python module
+- ngspice
+- tclsh with tcllib
+- `signoff`, the sign-off command, which is installed on the machine and is not part of this repository
+
+## Sign-off rule
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending, which `.ci/run` prints. signoff/mostrand.limits.toml is a locked copy of the specification's limits and is not edited here. doc/design_review.rst lists the findings of the plan's design review and the test or run that covers each.
+
+## Repository layout
+
+| folder | holds |
+|---|---|
+| cells/ | the row template, the device calls, the batch scripts, and one folder per cell with its .tcl, .cdl and .v |
+| lef/ | the committed LEF, compared with the rebuilt one on every sign-off |
+| lib/ | the committed Liberty files at the typical and slow corners |
+| char/ | the characteriser and its Liberty writer |
+| benches/ | the bench scripts and their deck templates |
+| checks/ | the template check and the hardening deck |
+| block/ | the demonstrator block's Verilog, constraints and flow scripts |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the reference documents of the library |
+| tests/ | the project's tests, with tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere and tests/faults/ for the fault patches |
