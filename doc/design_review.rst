@@ -22,10 +22,10 @@ State of the library
 
 Only tap, fill and inv_x1 are drawn. They pass drc, abutment, lvs, pex, lef and
 original in ``signoff run signoff/mostrand.toml``. Device floorplans of lsup_x1
-and lsdn_x1 are being drawn as test cases under tests/cases/ to confirm the
-16-track row, and ``make floorplans`` runs signoff's drc and abutment on them
-through tests/cases/floorplans.toml. No characteriser, hardening deck, template
-check, bench or block exists yet.
+and lsdn_x1 are drawn as test cases under tests/cases/ to confirm the 16-track
+row, and ``make floorplans`` runs signoff's drc and abutment on them through
+tests/cases/floorplans.toml. Both checks pass on them. No characteriser,
+hardening deck, template check, bench or block exists yet.
 
 R1. Ringed PMOS pair in the VDD band
 ====================================
@@ -383,8 +383,26 @@ S1. Up-shifter pull-downs at the cold contention corner
        1.08 V, VDD 3.3 V and -40 C, once with the sf process (slow NMOS and
        fast PMOS) and once with ss. A full-swing switching test at that corner
        gates the project's own bench from the cell's first layout on.
+   * - Probe
+     - The decks in ``tests/cases/cold_contention/`` simulate an up-shifter
+       at the lsup_x1 floorplan's sizes (PMOS pair 0.50 um, output inverter
+       1.2 um and 1.0 um, thin input inverter) on schematic netlists, with
+       the pull-down width swept from 1.0 um to 2.4 um. Each deck was run
+       once with ``PDK=ihp-sg13g2 ngspice -b DECK.sp`` beside the kit's
+       ``.spiceinit``. The table gives the least pull-down width at which the
+       output follows both edges of a 1.08 V input within 19 ns.
+   * - Result
+     - 1.4 um at ss, 125 C, VDD 3.0 V (ss_125c_3p0v.sp) and at tt, 25 C,
+       VDD 3.3 V (tt_25c_3p3v.sp). 1.7 um at ss, -40 C, VDD 3.3 V
+       (ss_m40c_3p3v.sp). 1.8 um at sf, -40 C, VDD 3.3 V (sf_m40c_3p3v.sp).
+       The case holds in direction, and the cold sf corner with VDD at 3.3 V
+       is the one that sizes the pull-downs. For this circuit it asks for
+       about 1.3 times the width of the hot slow corner, less than the
+       estimate above. The floorplan's 2.0 um pull-downs keep a margin of
+       1.4 hot and 1.1 at the cold corner.
    * - Status
-     - Not built yet, because no up-shifter is drawn.
+     - Not built yet, because no up-shifter is drawn. The probe is not a
+       bench and gates nothing.
    * - Covered by
      - Not built yet. The switching test is held under
        plan:bench:cold_contention. The locked limits name only the typ and

@@ -1,0 +1,213 @@
+Row template
+============
+
+Every mostrand cell is drawn on one row template. The template fixes the site,
+the supply rails, the wells, the strips along the rail edges and the
+ThickGateOx layer, so that any two cells abut in either mirror and in rows
+flipped across either rail. The numbers live in ``cells/template.tcl`` as the
+variables of namespace ``template``, and the procedures there draw them. This
+page gives each value with the kit rule that sets it. The rule values are
+those of the kit's DRC table (``sg13g2_tech_default.json`` in the kit's
+KLayout deck), which the tests in ``tests/template.test`` read.
+
+Site and row
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Item
+     - Value
+     - Set by
+   * - Site ``mostrand_hv``, width
+     - 0.48 um
+     - One Metal2 pitch of the kit's technology LEF, so that pin access
+       points lie on the Metal2 tracks at x = 0.48 k
+   * - Row height
+     - 6.72 um
+     - 16 Metal1 tracks of 0.42 um. The ringed PMOS pair of R1 in the design
+       review sets it (see Height below)
+   * - Symmetry
+     - Y
+     - Cells are placed in either mirror about the vertical axis
+   * - Cell width
+     - whole sites
+     - ``template::begin`` refuses any other width
+
+Supplies
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Item
+     - Value
+     - Set by
+   * - VSS rail
+     - Metal1, 0.48 um wide, centred on y = 0
+     - M1.a is 0.16 um. The rail is shared with the flipped row below
+   * - VDD rail
+     - Metal1, 0.48 um wide, centred on y = 6.72 um
+     - Shared with the flipped row above
+   * - VDDL rail
+     - Metal2, 0.30 um wide, centred on y = 1.68 um, full cell width
+     - M2.a is 0.20 um. It is drawn in every cell, fill and tap included, so
+       that a filled row carries one continuous VDDL line
+
+Pins are numbered signals first, in the order drawn, then VDD, VDDL and VSS.
+This is the order of every ``.subckt`` line under ``cells/``.
+
+Wells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Item
+     - Value
+     - Set by
+   * - VDD NWell band
+     - y = 4.24 um to 7.49 um, full width
+     - It reaches 0.77 um past the VDD edge, which is the 0.15 um half of a
+       straddling VDD tap plus NW.e1 (0.62 um)
+   * - VDDL islands
+     - y = 0.90 um to 2.44 um, at least 0.90 um from both side edges
+     - Islands of two rows facing across the VSS edge, or of two cells
+       facing across a side edge, keep NW.b1 (1.80 um) between them
+   * - PWell gap
+     - 2.44 um to 4.24 um
+     - NW.b1 (1.80 um) between an island and the band, which are on
+       different nets
+   * - Island height
+     - 1.54 um
+     - A 0.30 um thick-oxide PMOS finger with NW.c1 (0.62 um) on both sides
+   * - NMOS zone
+     - 0.36 um to 3.62 um
+     - Thick-oxide N+ keeps NW.d1 (0.62 um) from the band and from any island
+
+Edge strips and edge taps
+-------------------------
+
+Only VDD ntap diffusion is drawn within 0.60 um of the VDD edge, and only VSS
+ptap diffusion within 0.36 um of the VSS edge. The VSS strip is 0.06 um wider
+than the plan's 0.30 um, because the ptap straddles the edge and other
+diffusion must keep Act.b (0.21 um) from its inner side at 0.15 um.
+
+A tap that straddles a rail edge is an edge tap. It is 0.30 um tall and
+centred on the edge, so the flipped row beyond draws its own edge taps over
+the same strip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Item
+     - Value
+     - Set by
+   * - VSS edge tap
+     - ptap1, full cell width
+     - Full-width taps of two rows either overlap or touch at any site offset
+   * - VDD edge tap
+     - ntap1, from 0.62 um inside the left edge to 0.62 um inside the right
+     - NW.e1 (0.62 um) to the band's side ends at a row end. The ends of the
+       taps of two rows then lie at least 0.28 um apart or overlap, which
+       meets Act.b (0.21 um) at every offset on the site grid
+   * - Edge tap contacts
+     - one 0.16 um contact at each x = 0.48 k on the edge
+     - Contacts of a mirrored or shifted neighbour either coincide or keep a
+       whole site apart. Contacts at other positions overlap into bars and
+       break CntB.a1 and CntB.b
+
+The tap cell is 1.92 um (four sites) wide. It carries a VSS edge tap and a VDD
+edge tap, which tie the substrate to VSS and the band to VDD, and it is the
+end cap of every row. The width is the least that holds a VDD edge tap with
+one contact at 0.96 um inside the 0.62 um insets. No other cell carries a VDD
+or VSS tap except the guard ring of a cross-coupled PMOS pair, whose top
+segment is the cell's VDD edge tap.
+
+ThickGateOx
+-----------
+
+Magic derives ThickGateOx from thick-oxide diffusion on GDS output and cannot
+paint it, so a fill cell would have none and cells abutted across a fill cell
+would leave a gap under TGO.e (0.86 um). Of the two ways the plan names, the
+template takes the ThickGateOx shape over the whole cell. It is written as a
+Magic mask hint (cell property ``MASKHINTS_THKOX``), which Magic's GDS output
+ORs into ThickGateOx after its own derivation. Tap strips along both rails
+were not taken, because they do not stop the ThickGateOx of two devices near a
+side edge from leaving a gap under 0.86 um across the edge, and they would put
+VDD and VSS taps into every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Item
+     - Value
+     - Set by
+   * - ThickGateOx
+     - the cell from 0.43 um below the VSS edge to 0.43 um above the VDD
+       edge, less the cut-outs
+     - TGO.a (0.27 um) past the 0.15 um of an edge tap that lies outside the
+       cell. The overhang stays within the 0.43 um margin of the next row's
+       cut-outs
+   * - Cut-out margin to every cell edge
+     - 0.43 um
+     - Two cut-outs facing across an edge leave TGO.e and TGO.f (0.86 um)
+       between them
+   * - Cut-out margin to thin Activ
+     - 0.27 um
+     - TGO.b
+   * - Cut-out margin to a thin gate
+     - 0.34 um
+     - TGO.d
+
+Thick-oxide diffusion must keep 0.27 um from a cut-out. Magic bloats it by
+that much when it derives ThickGateOx and bridges gaps under 0.86 um, so
+thick diffusion closer to a cut-out would close it.
+
+Magic 8.3.629 writes the mask hint into the GDS but drops its value when it
+saves the ``.mag`` file. The GDS written in the same Magic run is therefore
+the layout of record, and signoff reads the GDS. A tool that rebuilds a cell
+from its ``.mag`` gets no ThickGateOx over the fill and between devices.
+
+Height
+------
+
+The 16-track row was confirmed by device floorplans of lsup_x1 and lsdn_x1,
+kept as test cases under ``tests/cases/`` and out of the library. Each places
+every device at its planned size, with only the wiring that the kit's DRC
+needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Floorplan
+     - Contents
+   * - lsup_x1, 18 sites
+     - Thin-oxide input inverter (PMOS 0.80 um in a VDDL island, NMOS
+       0.50 um) in a cut-out with the island's ntap1, two 2.0 um thick NMOS
+       pull-downs, the cross-coupled thick PMOS pair (two 0.50 um fingers)
+       in an ntap1 ring whose top segment is the VDD edge tap, gate pads for
+       the pair inside the ring with the four nets that leave it on Metal1,
+       and the output inverter (NMOS 1.0 um, PMOS 1.2 um)
+   * - lsdn_x1, 25 sites
+     - First-stage thick PMOS as eight 0.30 um fingers (2.4 um) in a VDDL
+       island, its 0.50 um thick NMOS between the island and the band, and
+       the thin-oxide output inverter with the island's ntap1 in a cut-out
+
+Inside the ring the pair's finger can be at most 0.55 um. The ring's lower
+segment sits NW.e1 (0.62 um) above the band's lower edge, and the finger keeps
+0.43 um of pSD.i1 and pSD.d1 to both ring segments. The floorplans use
+0.50 um.
+
+``make floorplans`` draws them and runs ``signoff run
+tests/cases/floorplans.toml --only drc,abutment``. That runs the kit's
+KLayout deck on each cell between taps, and every pair of tap, fill, inv_x1
+and the two floorplans side by side in both mirrors with flipped rows above
+and below. Both checks pass, so the height was not raised. The run is part of
+``make test``.

@@ -46,7 +46,7 @@ signoff reads the GDS in build/gds/ and never the .mag. Magic writes the ThickGa
 ## Tools
 
 - Magic 8.3, with the kit's ihp-sg13g2 technology files under `PDK_ROOT`
-- KLayout with its Python module
+- KLayout, with its Python module in the interpreter that `PYTHON_EXE` names
 - ngspice
 - tclsh with tcllib
 - `signoff`, the sign-off command, which is installed on the machine and is not part of this repository
@@ -61,7 +61,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | cells/ | the row template, the device calls, the batch scripts, and one folder per cell with its .tcl, .cdl and .v |
 | lef/ | the committed LEF, compared with the rebuilt one on every sign-off |
-| lib/ | the committed Liberty files at the typical and slow corners |
+| lib/ | the committed Liberty files at the typical and slow corners, once the characteriser lands |
 | char/ | the characteriser and its Liberty writer |
 | benches/ | the bench scripts and their deck templates |
 | checks/ | the template check and the hardening deck |
