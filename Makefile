@@ -1,11 +1,10 @@
 KIT ?= ihp-sg13g2
 CONFIG := signoff/mostrand.toml
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
-MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
-MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+export MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 
 GDS := $(CELLS:%=build/gds/%.gds)
-TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl
+TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
 .PHONY: all mag lef extract signoff test floorplans update kit clean
 .SECONDEXPANSION:
@@ -22,11 +21,7 @@ kit:
 mag: $(GDS)
 
 $(GDS): build/gds/%.gds: $(TEMPLATE) $$(wildcard cells/$$*/$$*.tcl) | kit
-	@mkdir -p build/log
-	@CELL=$* $(MAGIC) cells/build.tcl > build/log/mag_$*.log 2>&1 \
-	  || { grep '^mag:' build/log/mag_$*.log >&2 || tail -5 build/log/mag_$*.log >&2; \
-	       echo "make mag: cell $* failed, see build/log/mag_$*.log" >&2; exit 1; }
-	@test -s $@ || { echo "make mag: cell $* wrote no GDS" >&2; exit 1; }
+	@cells/draw.sh $* cells/$* build
 
 lef: build/lef/mostrand.lef
 

@@ -44,6 +44,9 @@ if {[catch {
     save $cell
     gds write [file join $out gds $cell.gds]
     lef write [file join $out mag $cell.lef]
+    set channel [open [file join $out mag $cell.oxide] w]
+    puts $channel [join [template::oxide_lines] \n]
+    close $channel
 } message]} {
     fail "$cell: $message"
 }

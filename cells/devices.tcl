@@ -28,8 +28,6 @@ proc devices::mos {kind x y w l {nf 1} {extra {}}} {
 
     set cell [cellname list self]
     load devices_scratch -silent
-    select top cell
-    erase *
     box values 0 0 0 0
     sg13g2::${kind}_draw $params
     units microns

@@ -31,9 +31,8 @@ namespace eval template {
     variable cutout_gate  0.34
     variable oxide_over   0.43
 
-    # thick-oxide device zones
-    variable nwell_to_nplus 0.62
-    variable nwell_over_pplus 0.62
+    # guard rings in the band
+    variable ring_to_band 0.62
 
     # tracks of the kit's routing grid
     variable metal1_pitch 0.42
@@ -61,11 +60,6 @@ proc template::pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
     port class $class
 }
 
-proc template::on_track {x} {
-    variable site_width
-    return [expr {abs($x / $site_width - round($x / $site_width)) < 1e-6}]
-}
-
 proc template::begin {cell sites {class CORE}} {
     variable site_name
     variable site_width
@@ -74,15 +68,13 @@ proc template::begin {cell sites {class CORE}} {
     variable cutouts
 
     if {![string is integer -strict $sites] || $sites < 1} {
-        error "$cell: width must be a whole number of sites, got '$sites'"
+        error "width must be a whole number of sites, got '$sites'"
     }
     set width [expr {$sites * $site_width}]
     set cutouts {}
     variable pins {}
 
     load $cell -silent
-    select top cell
-    erase *
     units microns
     snap internal
     units internal
@@ -163,7 +155,7 @@ proc template::vdd_edge_tap {{x1 ""} {x2 ""}} {
     if {$x1 eq ""} { set x1 $edge_tap_inset }
     if {$x2 eq ""} { set x2 [- $width $edge_tap_inset] }
     if {$x1 < $edge_tap_inset - 1e-6 || $x2 > $width - $edge_tap_inset + 1e-6} {
-        error "VDD edge tap $x1 to $x2 comes closer than $edge_tap_inset um to a side edge"
+        error [format "VDD edge tap %.3f to %.3f comes closer than %.2f um to a side edge" $x1 $x2 $edge_tap_inset]
     }
     set half [expr {$edge_tap / 2.0}]
     devices::ntap $x1 [- $row_height $half] $x2 [+ $row_height $half] \
@@ -185,11 +177,11 @@ proc template::ring {x1 x2 y} {
     variable row_height
     variable edge_tap
     variable band_bottom
-    variable nwell_over_pplus
+    variable ring_to_band
     set t $edge_tap
     set top [- $row_height [/ $edge_tap 2.0]]
-    if {$y < $band_bottom + $nwell_over_pplus - 1e-6} {
-        error "ring at y = $y lies within $nwell_over_pplus um of the band's lower edge"
+    if {$y < $band_bottom + $ring_to_band - 1e-6} {
+        error "ring at y = $y lies within $ring_to_band um of the band's lower edge"
     }
     vdd_edge_tap
     devices::ntap $x1 $y $x2 [+ $y $t] {}
@@ -216,51 +208,28 @@ proc template::cutout {x1 y1 x2 y2} {
     lappend cutouts [list $x1 $y1 $x2 $y2]
 }
 
-# ThickGateOx over the whole cell less the cut-outs, as Magic mask hints.
-# Magic 8.3 writes the hint into the GDS but not into the .mag, so the
-# GDS written in the same run is the layout of record.
-proc template::thick_oxide {} {
+# ThickGateOx covers the whole cell less the cut-outs, from oxide_over
+# below the VSS edge to oxide_over above the VDD edge. Magic cannot paint it,
+# and its mask hints lost rectangles for some cell names in Magic 8.3.629, so
+# the batch script hands these lines to cells/oxide.py, which adds the layer
+# to the GDS that Magic wrote.
+proc template::oxide_lines {} {
     variable width
     variable row_height
     variable cutouts
     variable oxide_over
 
-    set xs [list 0 $width]
+    set lines [list [format "box %.3f %.3f %.3f %.3f" 0 -$oxide_over $width [+ $row_height $oxide_over]]]
     foreach c $cutouts {
-        lappend xs [lindex $c 0] [lindex $c 2]
+        lappend lines [format "cutout %.3f %.3f %.3f %.3f" {*}$c]
     }
-    set xs [lsort -real -unique $xs]
-    set hints {}
-    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
-        set holes {}
-        foreach c $cutouts {
-            lassign $c cx1 cy1 cx2 cy2
-            if {$cx1 <= $xa + 1e-6 && $cx2 >= $xb - 1e-6} {
-                lappend holes [list $cy1 $cy2]
-            }
-        }
-        set y -$oxide_over
-        foreach hole [lsort -real -index 0 $holes] {
-            lassign $hole hy1 hy2
-            if {$hy1 > $y} {
-                lappend hints [to_internal $xa] [to_internal $y] [to_internal $xb] [to_internal $hy1]
-            }
-            set y [max $y $hy2]
-        }
-        if {$y < $row_height + $oxide_over} {
-            lappend hints [to_internal $xa] [to_internal $y] [to_internal $xb] [to_internal [+ $row_height $oxide_over]]
-        }
-    }
-    units internal
-    property MASKHINTS_THKOX $hints
-    units microns
+    return $lines
 }
 
 # Ports are numbered signals first, in the order drawn, then VDD, VDDL and
 # VSS, which is the order of every .subckt line in cells/.
 proc template::finish {} {
     variable pins
-    thick_oxide
 
     set supplies {VDD VDDL VSS}
     set order {}
@@ -288,7 +257,7 @@ proc template::rule_rows {rules} {
     foreach name {site_width row_height rail_width vddl_width band_bottom band_over
                   island_bottom island_top island_side island_finger vss_strip vdd_strip
                   edge_tap edge_tap_inset cutout_edge cutout_activ cutout_gate
-                  oxide_over metal1_pitch tracks} {
+                  oxide_over ring_to_band metal1_pitch tracks} {
         variable $name
     }
     foreach rule {NW_b1 NW_c1 NW_e1 NW_f1 Act_b TGO_a TGO_b TGO_d TGO_e TGO_f M1_a Mn_a} {
@@ -307,6 +276,7 @@ proc template::rule_rows {rules} {
     lappend rows [list "VSS edge tap to island" [expr {$island_bottom - $half_tap}] NW.f1 [dict get $r NW_f1]]
     lappend rows [list "band over the VDD edge tap" [expr {$band_over - $half_tap}] NW.e1 [dict get $r NW_e1]]
     lappend rows [list "VDD edge tap inset" $edge_tap_inset NW.e1 [dict get $r NW_e1]]
+    lappend rows [list "ring to the band's lower edge" $ring_to_band NW.e1 [dict get $r NW_e1]]
     lappend rows [list "VDD edge tap to other diffusion" [expr {$vdd_strip - $half_tap}] Act.b [dict get $r Act_b]]
     lappend rows [list "VSS edge tap to other diffusion" [expr {$vss_strip - $half_tap}] Act.b [dict get $r Act_b]]
     lappend rows [list "VDD edge taps of two rows" [edge_tap_gap] Act.b [dict get $r Act_b]]

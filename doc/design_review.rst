@@ -341,18 +341,19 @@ R12. ThickGateOx across abutments
      - High.
    * - Fix
      - The template draws ThickGateOx over the whole cell less the thin-oxide
-       cut-outs, as Magic mask hints in the cell property MASKHINTS_THKOX.
-       The hints reach 0.43 um past both rail edges, so every abutment, fill
-       cells included, has continuous ThickGateOx. Magic 8.3.629 writes the
-       hint into the GDS but drops it from the saved .mag. The GDS written in
-       the same Magic run is therefore the layout that signoff reads. Tap
-       strips along both rails, the plan's other option, were not adopted.
+       cut-outs. The batch script adds it to the GDS that Magic writes
+       (cells/oxide.py), reaching 0.43 um past both rail edges, so every
+       abutment, fill cells included, has continuous ThickGateOx. That GDS
+       is the layout that signoff reads. Tap strips along both rails, the
+       plan's other option, were not adopted. Magic's mask hints were tried
+       first and dropped, because Magic 8.3.629 lost hint rectangles for
+       some cell names without an error.
    * - Status
      - Partly covered.
    * - Covered by
      - ``signoff run signoff/mostrand.toml --only drc,abutment`` on tap, fill
        and inv_x1, and ``make floorplans`` on the lsup_x1 and lsdn_x1
-       floorplans, whose cut-outs are holes in the hint. The abutment check
+       floorplans, whose cut-outs are holes in the layer. The abutment check
        lays the cells in rows that chain every pair in every flip, which
        puts fill cells between other cells. The template check's ThickGateOx
        rule is not built yet and is held under plan:check:template. The block

@@ -126,7 +126,8 @@ edge tap, which tie the substrate to VSS and the band to VDD, and it is the
 end cap of every row. The width is the least that holds a VDD edge tap with
 one contact at 0.96 um inside the 0.62 um insets. No other cell carries a VDD
 or VSS tap except the guard ring of a cross-coupled PMOS pair, whose top
-segment is the cell's VDD edge tap.
+segment is the cell's VDD edge tap. The ring's lower segment lies at least
+0.62 um (NW.e1) above the band's lower edge.
 
 ThickGateOx
 -----------
@@ -134,9 +135,11 @@ ThickGateOx
 Magic derives ThickGateOx from thick-oxide diffusion on GDS output and cannot
 paint it, so a fill cell would have none and cells abutted across a fill cell
 would leave a gap under TGO.e (0.86 um). Of the two ways the plan names, the
-template takes the ThickGateOx shape over the whole cell. It is written as a
-Magic mask hint (cell property ``MASKHINTS_THKOX``), which Magic's GDS output
-ORs into ThickGateOx after its own derivation. Tap strips along both rails
+template takes the ThickGateOx shape over the whole cell. The cell procedure
+records the cell's box and its cut-outs, ``cells/build.tcl`` writes them to
+``build/mag/CELL.oxide`` next to the GDS, and ``cells/oxide.py`` adds the box
+less the cut-outs to layer 44/0 of that GDS and merges it with the
+ThickGateOx that Magic derived. Tap strips along both rails
 were not taken, because they do not stop the ThickGateOx of two devices near a
 side edge from leaving a gap under 0.86 um across the edge, and they would put
 VDD and VSS taps into every cell.
@@ -169,10 +172,13 @@ Thick-oxide diffusion must keep 0.27 um from a cut-out. Magic bloats it by
 that much when it derives ThickGateOx and bridges gaps under 0.86 um, so
 thick diffusion closer to a cut-out would close it.
 
-Magic 8.3.629 writes the mask hint into the GDS but drops its value when it
-saves the ``.mag`` file. The GDS written in the same Magic run is therefore
-the layout of record, and signoff reads the GDS. A tool that rebuilds a cell
-from its ``.mag`` gets no ThickGateOx over the fill and between devices.
+The GDS after ``cells/oxide.py`` is the layout of record, and signoff reads
+it. The ``.mag`` under ``build/mag/`` has no ThickGateOx over the fill and
+between devices, so a tool that takes a cell from its ``.mag`` must add the
+layer the same way. Magic's own mask hints (cell property
+``MASKHINTS_THKOX``) were tried first and dropped. Magic 8.3.629 saved them
+into no ``.mag``, and for some cell names its GDS output kept only the first
+rectangle of the hint, with no error.
 
 Height
 ------

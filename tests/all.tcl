@@ -14,9 +14,13 @@ set troubled [tcltest::runAllTests]
 
 # closing line
 set passed [dict get $totals Passed]
-# runAllTests is true when a file could not be loaded, which counts as a
-# failed test so that the closing line never reads clean
-set failed [expr {[dict get $totals Failed] + ($troubled ? 1 : 0)}]
+# runAllTests is true when a test failed or a file could not be loaded. A
+# file that could not be loaded with no failed test counts as one failed
+# test, so that the closing line never reads clean.
+set failed [dict get $totals Failed]
+if {$troubled && $failed == 0} {
+    set failed 1
+}
 set skipped [dict get $totals Skipped]
 set summary "$passed passed, $failed failed"
 if {$skipped > 0} {

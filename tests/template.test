@@ -16,6 +16,7 @@ namespace eval template_cases {
         {VSS edge tap to island}          NW.f1 island_bottom  down
         {band over the VDD edge tap}      NW.e1 band_over      down
         {VDD edge tap inset}              NW.e1 edge_tap_inset down
+        {ring to the band's lower edge}   NW.e1 ring_to_band   down
         {VDD edge tap to other diffusion} Act.b vdd_strip      down
         {VSS edge tap to other diffusion} Act.b vss_strip      down
         {VDD edge taps of two rows}       Act.b edge_tap_inset down

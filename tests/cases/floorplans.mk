@@ -1,5 +1,3 @@
-KIT ?= ihp-sg13g2
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 FLOORPLANS := lsup_x1_floorplan lsdn_x1_floorplan
 GDS := $(FLOORPLANS:%=build/floorplans/gds/%.gds)
 
@@ -10,8 +8,5 @@ GDS := $(FLOORPLANS:%=build/floorplans/gds/%.gds)
 floorplans: $(GDS)
 	signoff run tests/cases/floorplans.toml --only drc,abutment -v
 
-$(GDS): build/floorplans/gds/%.gds: tests/cases/$$*/$$*.tcl cells/template.tcl cells/devices.tcl cells/build.tcl
-	@mkdir -p build/log
-	@BUILD_DIR=build/floorplans CELL_DIR=tests/cases/$* CELL=$* $(MAGIC) cells/build.tcl \
-	  > build/log/mag_$*.log 2>&1 \
-	  || { grep '^mag:' build/log/mag_$*.log >&2; echo "floorplan $* failed" >&2; exit 1; }
+$(GDS): build/floorplans/gds/%.gds: tests/cases/$$*/$$*.tcl cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
+	@cells/draw.sh $* tests/cases/$* build/floorplans

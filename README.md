@@ -34,14 +34,14 @@ make test
 
 | target | does |
 |---|---|
-| `make mag` | draws every cell in Magic in batch, writing the .mag and the GDS to build/ |
+| `make mag` | draws every cell in Magic in batch and adds ThickGateOx, writing the .mag and the GDS to build/ |
 | `make lef` | writes build/lef/mostrand.lef and build/lef/site.lef |
 | `make extract` | runs `signoff extract`, which writes the netlist of each cell to build/extracted/ |
 | `make floorplans` | runs signoff's drc and abutment on the device floorplans of lsup_x1 and lsdn_x1 in tests/cases/ |
 | `make update` | copies the rebuilt LEF into lef/ for committing |
 | `make clean` | removes build/ |
 
-signoff reads the GDS in build/gds/ and never the .mag. Magic writes the ThickGateOx mask hints into the GDS but drops them from the saved .mag, so a layout taken from the .mag has gaps in ThickGateOx.
+signoff reads the GDS in build/gds/ and never the .mag. ThickGateOx over the whole cell is added to the GDS after Magic writes it (cells/oxide.py), so a layout taken from the .mag has gaps in ThickGateOx. doc/template.rst gives the reason.
 
 ## Tools
 
