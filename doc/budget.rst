@@ -24,13 +24,14 @@ two-core run was restricted to cores 0 and 1 with ``taskset -c 0,1``, so that
      - What ran
    * - Installs and ``make test``
      - 5 min
-     - 39 s
-     - 25 s
-     - apt installs and 48 tcltest cases, of which the floorplan run of
-       signoff's drc and abutment takes most
+     - 64 s
+     - 37 s
+     - apt installs and 78 tcltest cases, of which the floorplan run of
+       signoff's drc and abutment and the Magic runs of the guard cases take
+       most
    * - Cells, LEF, extraction
      - 3 min
-     - 2 s
+     - 3 s
      - 2 s
      - ``make mag lef extract`` for tap, fill and inv_x1
    * - Characterisation, two corners
@@ -46,13 +47,13 @@ two-core run was restricted to cores 0 and 1 with ``taskset -c 0,1``, so that
    * - ``signoff run`` with benches and faults
      - 30 min
      - 31 s
-     - 14 s
+     - 12 s
      - drc, abutment, lvs, pex, lef, original, logic, lock and rebuilt on
        three cells, with no bench and no fault yet
    * - CI in all
      - 53 min planned, 60 min limit
-     - 72 s
-     - 41 s
+     - 98 s
+     - 51 s
      -
 
 The figures cover only what exists today. Characterisation, the block, the
