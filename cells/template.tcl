@@ -66,13 +66,14 @@ proc template::begin {cell sites {class CORE}} {
     variable row_height
     variable width
     variable cutouts
+    variable pins
 
     if {![string is integer -strict $sites] || $sites < 1} {
         error "width must be a whole number of sites, got '$sites'"
     }
     set width [expr {$sites * $site_width}]
     set cutouts {}
-    variable pins {}
+    set pins {}
 
     load $cell -silent
     units microns
@@ -86,6 +87,7 @@ proc template::begin {cell sites {class CORE}} {
     return $width
 }
 
+# Magic's internal unit is 5 nm with the kit's technology and magscale 1 2.
 proc template::to_internal {um} {
     return [expr {round($um / 0.005)}]
 }

@@ -4,7 +4,8 @@ CI time budget
 CI runs ``.ci/run`` on a fresh clone. It must end within 60 minutes on two
 cores, and the plan splits that time into the stage budgets below. The
 measured times come from ``.ci/run`` on a clean clone of main with an empty
-HOME, which prints each stage's wall time at its end.
+HOME and a read-only copy of the shared folder beside it, as CI has. The
+script prints each stage's wall time at its end.
 
 Measured stages
 ---------------
@@ -24,8 +25,8 @@ two-core run was restricted to cores 0 and 1 with ``taskset -c 0,1``, so that
      - What ran
    * - Installs and ``make test``
      - 5 min
-     - 64 s
-     - 37 s
+     - 59 s
+     - 44 s
      - apt installs and 78 tcltest cases, of which the floorplan run of
        signoff's drc and abutment and the Magic runs of the guard cases take
        most
@@ -46,14 +47,14 @@ two-core run was restricted to cores 0 and 1 with ``taskset -c 0,1``, so that
      - no block yet
    * - ``signoff run`` with benches and faults
      - 30 min
-     - 31 s
-     - 12 s
+     - 34 s
+     - 16 s
      - drc, abutment, lvs, pex, lef, original, logic, lock and rebuilt on
        three cells, with no bench and no fault yet
    * - CI in all
      - 53 min planned, 60 min limit
-     - 98 s
-     - 51 s
+     - 96 s
+     - 62 s
      -
 
 The figures cover only what exists today. Characterisation, the block, the
