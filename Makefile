@@ -20,7 +20,7 @@ kit:
 
 mag: $(GDS)
 
-$(GDS): build/gds/%.gds: $(TEMPLATE) $$(wildcard cells/$$*/$$*.tcl) | kit
+$(GDS): build/gds/%.gds: $(TEMPLATE) $$(wildcard cells/$$*/$$*.tcl cells/$$*/$$*.cdl) | kit
 	@cells/draw.sh $* cells/$* build
 
 lef: build/lef/mostrand.lef

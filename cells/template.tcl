@@ -29,6 +29,7 @@ namespace eval template {
     variable cutout_edge  0.43
     variable cutout_activ 0.27
     variable cutout_gate  0.34
+    variable cutout_least 0.86
     variable oxide_over   0.43
 
     # guard rings in the band
@@ -41,6 +42,8 @@ namespace eval template {
     variable width 0
     variable cutouts {}
     variable pins {}
+    variable cell ""
+    variable schematic ""
 }
 
 proc template::rect {layer x1 y1 x2 y2} {
@@ -60,7 +63,8 @@ proc template::pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
     port class $class
 }
 
-proc template::begin {cell sites {class CORE}} {
+proc template::begin {name sites {class CORE}} {
+    variable cell
     variable site_name
     variable site_width
     variable row_height
@@ -71,6 +75,7 @@ proc template::begin {cell sites {class CORE}} {
     if {![string is integer -strict $sites] || $sites < 1} {
         error "width must be a whole number of sites, got '$sites'"
     }
+    set cell $name
     set width [expr {$sites * $site_width}]
     set cutouts {}
     set pins {}
@@ -83,7 +88,7 @@ proc template::begin {cell sites {class CORE}} {
     units microns
     property LEFclass $class
     property LEFsite $site_name
-    property LEFsymmetry "Y"
+    property LEFsymmetry "X Y"
     return $width
 }
 
@@ -180,18 +185,17 @@ proc template::ring {x1 x2 y} {
     variable edge_tap
     variable band_bottom
     variable ring_to_band
-    set t $edge_tap
     set top [- $row_height [/ $edge_tap 2.0]]
     if {$y < $band_bottom + $ring_to_band - 1e-6} {
         error "ring at y = $y lies within $ring_to_band um of the band's lower edge"
     }
     vdd_edge_tap
-    devices::ntap $x1 $y $x2 [+ $y $t] {}
-    foreach side [list $x1 [- $x2 $t]] {
+    devices::ntap $x1 $y $x2 [+ $y $edge_tap] {}
+    foreach side [list $x1 [- $x2 $edge_tap]] {
         set xa $side
-        set xb [+ $side $t]
-        devices::ntap $xa $y $xb $top [devices::contacts_along $xa $y $xb [- $top $t]]
-        set middle [expr {$side + $t / 2.0}]
+        set xb [+ $side $edge_tap]
+        devices::ntap $xa $y $xb $top [devices::contacts_along $xa $y $xb [- $top $edge_tap]]
+        set middle [expr {$side + $edge_tap / 2.0}]
         rect metal1 [- $middle 0.08] [+ $y 0.02] [+ $middle 0.08] $row_height
     }
 }
@@ -201,11 +205,15 @@ proc template::cutout {x1 y1 x2 y2} {
     variable width
     variable row_height
     variable cutout_edge
+    variable cutout_least
     set eps 1e-6
     if {$x1 < $cutout_edge - $eps || $y1 < $cutout_edge - $eps
         || $x2 > $width - $cutout_edge + $eps
         || $y2 > $row_height - $cutout_edge + $eps} {
         error "cut-out $x1 $y1 $x2 $y2 lies within $cutout_edge um of a cell edge"
+    }
+    if {$x2 - $x1 < $cutout_least - $eps || $y2 - $y1 < $cutout_least - $eps} {
+        error "cut-out $x1 $y1 $x2 $y2 is narrower than $cutout_least um"
     }
     lappend cutouts [list $x1 $y1 $x2 $y2]
 }
@@ -228,28 +236,72 @@ proc template::oxide_lines {} {
     return $lines
 }
 
-# Ports are numbered signals first, in the order drawn, then VDD, VDDL and
-# VSS, which is the order of every .subckt line in cells/.
+# Ports are numbered in the order of the cell's .subckt line, in the
+# schematic that cells/build.tcl names before the cell is drawn.
 proc template::finish {} {
+    variable cell
+    variable schematic
     variable pins
 
-    set supplies {VDD VDDL VSS}
-    set order {}
+    set ports [subckt_ports $schematic $cell]
     foreach name $pins {
-        if {$name ni $supplies} {
-            lappend order $name
+        if {$name ni $ports} {
+            error "pin $name is drawn but is not a port of the .subckt line"
         }
     }
-    lappend order {*}$supplies
-    set index 100
-    foreach name $order {
-        port $name index [incr index]
+    foreach name $ports {
+        if {$name ni $pins} {
+            error "port $name of the .subckt line is not drawn"
+        }
     }
+
     set index 0
-    foreach name $order {
+    foreach name $ports {
         port $name index [incr index]
     }
     select top cell
+}
+
+# the port names of the first .subckt line for the cell, with its + lines
+proc template::subckt_ports {path cell} {
+    if {![file readable $path]} {
+        error "no schematic $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line - rest] && $lines ne ""} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]} {
+                    error "$path: port '$word' of $cell is not a plain name"
+                }
+                if {$word in $ports} {
+                    error "$path: port $word of $cell is named twice"
+                }
+                lappend ports $word
+            }
+            if {$ports eq ""} {
+                error "$path: the .subckt line of $cell names no port"
+            }
+            return $ports
+        }
+    }
+    error "$path has no .subckt line for $cell"
 }
 
 # Each row names a template item, its value in um, the kit rule that bounds
@@ -259,7 +311,7 @@ proc template::rule_rows {rules} {
     foreach name {site_width row_height rail_width vddl_width band_bottom band_over
                   island_bottom island_top island_side island_finger vss_strip vdd_strip
                   edge_tap edge_tap_inset cutout_edge cutout_activ cutout_gate
-                  oxide_over ring_to_band metal1_pitch tracks} {
+                  cutout_least oxide_over ring_to_band metal1_pitch tracks} {
         variable $name
     }
     foreach rule {NW_b1 NW_c1 NW_e1 NW_f1 Act_b TGO_a TGO_b TGO_d TGO_e TGO_f M1_a Mn_a} {
@@ -267,28 +319,27 @@ proc template::rule_rows {rules} {
             error "the kit's rule table has no $rule"
         }
     }
-    set r $rules
     set half_tap [expr {$edge_tap / 2.0}]
     set rows {}
     lappend rows [list "row height in tracks" [expr {$row_height / $metal1_pitch}] "whole tracks" $tracks]
-    lappend rows [list "island to band" [expr {$band_bottom - $island_top}] NW.b1 [dict get $r NW_b1]]
-    lappend rows [list "island to VSS edge, both rows" [expr {2 * $island_bottom}] NW.b1 [dict get $r NW_b1]]
-    lappend rows [list "island to side edge, both cells" [expr {2 * $island_side}] NW.b1 [dict get $r NW_b1]]
-    lappend rows [list "island over a thick PMOS finger" [expr {($island_top - $island_bottom - $island_finger) / 2.0}] NW.c1 [dict get $r NW_c1]]
-    lappend rows [list "VSS edge tap to island" [expr {$island_bottom - $half_tap}] NW.f1 [dict get $r NW_f1]]
-    lappend rows [list "band over the VDD edge tap" [expr {$band_over - $half_tap}] NW.e1 [dict get $r NW_e1]]
-    lappend rows [list "VDD edge tap inset" $edge_tap_inset NW.e1 [dict get $r NW_e1]]
-    lappend rows [list "ring to the band's lower edge" $ring_to_band NW.e1 [dict get $r NW_e1]]
-    lappend rows [list "VDD edge tap to other diffusion" [expr {$vdd_strip - $half_tap}] Act.b [dict get $r Act_b]]
-    lappend rows [list "VSS edge tap to other diffusion" [expr {$vss_strip - $half_tap}] Act.b [dict get $r Act_b]]
-    lappend rows [list "VDD edge taps of two rows" [edge_tap_gap] Act.b [dict get $r Act_b]]
-    lappend rows [list "cut-out to edge, both cells" [expr {2 * $cutout_edge}] TGO.f [dict get $r TGO_f]]
-    lappend rows [list "cut-out to edge, both cells" [expr {2 * $cutout_edge}] TGO.e [dict get $r TGO_e]]
-    lappend rows [list "cut-out around thin Activ" $cutout_activ TGO.b [dict get $r TGO_b]]
-    lappend rows [list "cut-out around thin gate" $cutout_gate TGO.d [dict get $r TGO_d]]
-    lappend rows [list "oxide past an edge tap" [expr {$oxide_over - $half_tap}] TGO.a [dict get $r TGO_a]]
-    lappend rows [list "rail width" $rail_width M1.a [dict get $r M1_a]]
-    lappend rows [list "VDDL rail width" $vddl_width M2.a [dict get $r Mn_a]]
+    lappend rows [list "island to band" [expr {$band_bottom - $island_top}] NW.b1 [dict get $rules NW_b1]]
+    lappend rows [list "island to VSS edge, both rows" [expr {2 * $island_bottom}] NW.b1 [dict get $rules NW_b1]]
+    lappend rows [list "island to side edge, both cells" [expr {2 * $island_side}] NW.b1 [dict get $rules NW_b1]]
+    lappend rows [list "island over a thick PMOS finger" [expr {($island_top - $island_bottom - $island_finger) / 2.0}] NW.c1 [dict get $rules NW_c1]]
+    lappend rows [list "VSS edge tap to island" [expr {$island_bottom - $half_tap}] NW.f1 [dict get $rules NW_f1]]
+    lappend rows [list "band over the VDD edge tap" [expr {$band_over - $half_tap}] NW.e1 [dict get $rules NW_e1]]
+    lappend rows [list "VDD edge tap inset" $edge_tap_inset NW.e1 [dict get $rules NW_e1]]
+    lappend rows [list "ring to the band's lower edge" $ring_to_band NW.e1 [dict get $rules NW_e1]]
+    lappend rows [list "VDD edge tap to other diffusion" [expr {$vdd_strip - $half_tap}] Act.b [dict get $rules Act_b]]
+    lappend rows [list "VSS edge tap to other diffusion" [expr {$vss_strip - $half_tap}] Act.b [dict get $rules Act_b]]
+    lappend rows [list "VDD edge taps of two rows" [edge_tap_gap] Act.b [dict get $rules Act_b]]
+    lappend rows [list "cut-out to edge, both cells" [expr {2 * $cutout_edge}] TGO.f [dict get $rules TGO_f]]
+    lappend rows [list "cut-out width and height" $cutout_least TGO.e [dict get $rules TGO_e]]
+    lappend rows [list "cut-out around thin Activ" $cutout_activ TGO.b [dict get $rules TGO_b]]
+    lappend rows [list "cut-out around thin gate" $cutout_gate TGO.d [dict get $rules TGO_d]]
+    lappend rows [list "oxide past an edge tap" [expr {$oxide_over - $half_tap}] TGO.a [dict get $rules TGO_a]]
+    lappend rows [list "rail width" $rail_width M1.a [dict get $rules M1_a]]
+    lappend rows [list "VDDL rail width" $vddl_width M2.a [dict get $rules Mn_a]]
     return $rows
 }
 
@@ -298,12 +349,22 @@ proc template::rule_rows {rules} {
 proc template::edge_tap_gap {} {
     variable edge_tap_inset
     variable site_width
-    set least 1e9
+    set gaps {}
     for {set k 0} {$k < 100} {incr k} {
-        set gap [expr {2 * $edge_tap_inset - $k * $site_width}]
-        if {$gap > 1e-6 && $gap < $least} {
-            set least $gap
+        lappend gaps [expr {2 * $edge_tap_inset - $k * $site_width}]
+    }
+    return [least_positive $gaps]
+}
+
+proc template::least_positive {values} {
+    set least ""
+    foreach value $values {
+        if {$value > 1e-6 && ($least eq "" || $value < $least)} {
+            set least $value
         }
+    }
+    if {$least eq ""} {
+        error "no positive value among $values"
     }
     return $least
 }

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 namespace eval build_cases {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable cases [file join $root tests cases]
+    variable cases [file join $root tests cases sources]
     variable output [file join $root build test mag_[pid]]
 }
 
@@ -65,17 +65,63 @@ test build-2.1 {a cell without a source file fails naming the cell} -body {
 } -match glob -result {1 {mag: missing_source: no source */missing_source.tcl} {}}
 
 test build-2.2 {a garbled cell source fails naming the cell} -body {
-    build_cases::build garbled_source [file join $build_cases::cases garbled_source]
+    build_cases::build garbled_source $build_cases::cases
 } -match glob -result {1 {mag: garbled_source: missing close-brace*} {}}
 
 test build-2.3 {a source without the cell's procedure fails naming the cell} -body {
-    build_cases::build bad_source [file join $build_cases::cases bad_source]
+    build_cases::build bad_source $build_cases::cases
 } -match glob -result {1 {mag: bad_source: */bad_source.tcl defines no procedure bad_source} {}}
+
+test build-2.4 {a layer unknown to Magic fails naming the cell, with no GDS} -body {
+    build_cases::build bad_layer $build_cases::cases
+} -result {1 {mag: bad_layer: Magic reported: Unrecognized layer: nosuchlayer} {}}
+
+# schematic and port order
+test build-3.1 {a cell without a schematic fails naming the cell} -body {
+    build_cases::build no_schematic $build_cases::cases
+} -match glob -result {1 {mag: no_schematic: no schematic */no_schematic.cdl} {}}
+
+test build-3.2 {a schematic without the cell's .subckt line fails} -body {
+    build_cases::build other_subckt $build_cases::cases
+} -match glob -result {1 {mag: other_subckt: */other_subckt.cdl has no .subckt line for other_subckt} {}}
+
+test build-3.3 {a port of the .subckt line that is not drawn fails} -body {
+    build_cases::build port_not_drawn $build_cases::cases
+} -result {1 {mag: port_not_drawn: port A of the .subckt line is not drawn} {}}
+
+test build-3.4 {a pin that is not a port of the .subckt line fails} -body {
+    build_cases::build pin_not_port $build_cases::cases
+} -result {1 {mag: pin_not_port: pin A is drawn but is not a port of the .subckt line} {}}
+
+# cells/draw.sh
+test build-4.1 {draw.sh fails when Magic fails, with no GDS} -body {
+    set tree [file join $build_cases::output draw_magic]
+    lassign [build_cases::run cells/draw.sh bad_layer $build_cases::cases $tree] status text
+    list $status [string match "*cell bad_layer failed*" $text] \
+        [file exists [file join $tree gds bad_layer.gds]]
+} -result {1 1 0}
+
+test build-4.2 {draw.sh fails when cells/oxide.py cannot run, with no GDS} -body {
+    set tree [file join $build_cases::output draw_oxide]
+    set cases [file join $build_cases::root tests cases guards]
+    lassign [build_cases::run env PYTHON_EXE=[file join $tree no_such_python] \
+        cells/draw.sh guard_width_one $cases $tree] status text
+    list $status [string match "*cell guard_width_one failed: cells/oxide.py*" $text] \
+        [file exists [file join $tree gds guard_width_one.gds]]
+} -result {1 1 0}
+
+test build-4.3 {draw.sh draws a cell and adds its ThickGateOx} -body {
+    set tree [file join $build_cases::output draw_clean]
+    set cases [file join $build_cases::root tests cases guards]
+    lassign [build_cases::run cells/draw.sh guard_width_one $cases $tree] status text
+    list $status $text [file size [file join $tree gds guard_width_one.gds]] \
+        [file exists [file join $tree mag guard_width_one.oxide]]
+} -match glob -result {0 {} * 1}
 
 # kit choice
 # MAKEFLAGS is dropped so that a -k or -n given to an outer make cannot change
 # how the inner one treats the refusal.
-test build-3.1 {make mag refuses KIT=nokit} -body {
+test build-5.1 {make mag refuses KIT=nokit} -body {
     lassign [build_cases::run env -u MAKEFLAGS make mag KIT=nokit] status text
     list [expr {$status != 0}] [lsearch -all -inline -glob [split $text \n] "*nokit*refused*"]
 } -match glob -result {1 {{*KIT=nokit is refused*}}}

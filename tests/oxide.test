@@ -81,13 +81,16 @@ test oxide-1.3 {applying the same lines twice changes nothing} -body {
 } -result {0 {12.5876 1}}
 
 foreach {number file words} {
-    1 garbled.oxide        {not four numbers}
-    2 unknown.oxide        {not a box or cutout line}
-    3 two_boxes.oxide      {a second box line}
-    4 no_box.oxide         {no box line}
-    5 cutout_outside.oxide {outside the box}
-    6 empty_cutout.oxide   {empty rectangle}
-    7 missing.oxide        {cannot read}
+    1 garbled.oxide      {not four numbers}
+    2 unknown.oxide      {not a box or cutout line}
+    3 two_boxes.oxide    {a second box line}
+    4 no_box.oxide       {no box line}
+    5 cutout_left.oxide  {outside the box}
+    6 cutout_right.oxide {outside the box}
+    7 cutout_below.oxide {outside the box}
+    8 cutout_above.oxide {outside the box}
+    9 empty_cutout.oxide {empty rectangle}
+    10 missing.oxide     {cannot read}
 } {
     test oxide-2.$number "$file is refused" -body {
         set gds [oxide_cases::fixture refused_$number]

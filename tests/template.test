@@ -21,12 +21,36 @@ namespace eval template_cases {
         {VSS edge tap to other diffusion} Act.b vss_strip      down
         {VDD edge taps of two rows}       Act.b edge_tap_inset down
         {cut-out to edge, both cells}     TGO.f cutout_edge    down
-        {cut-out to edge, both cells}     TGO.e cutout_edge    down
+        {cut-out width and height}        TGO.e cutout_least   down
         {cut-out around thin Activ}       TGO.b cutout_activ   down
         {cut-out around thin gate}        TGO.d cutout_gate    down
         {oxide past an edge tap}          TGO.a oxide_over     down
         {rail width}                      M1.a  rail_width     down
         {VDDL rail width}                 M2.a  vddl_width     down
+    }
+
+    # Each rule row with its value and bound worked out by hand from
+    # doc/template.rst and the kit's DRC table, apart from the template.
+    variable expected {
+        {row height in tracks}            {whole tracks} 16   16
+        {island to band}                  NW.b1 1.80 1.80
+        {island to VSS edge, both rows}   NW.b1 1.80 1.80
+        {island to side edge, both cells} NW.b1 1.80 1.80
+        {island over a thick PMOS finger} NW.c1 0.62 0.62
+        {VSS edge tap to island}          NW.f1 0.75 0.62
+        {band over the VDD edge tap}      NW.e1 0.62 0.62
+        {VDD edge tap inset}              NW.e1 0.62 0.62
+        {ring to the band's lower edge}   NW.e1 0.62 0.62
+        {VDD edge tap to other diffusion} Act.b 0.45 0.21
+        {VSS edge tap to other diffusion} Act.b 0.21 0.21
+        {VDD edge taps of two rows}       Act.b 0.28 0.21
+        {cut-out to edge, both cells}     TGO.f 0.86 0.86
+        {cut-out width and height}        TGO.e 0.86 0.86
+        {cut-out around thin Activ}       TGO.b 0.27 0.27
+        {cut-out around thin gate}        TGO.d 0.34 0.34
+        {oxide past an edge tap}          TGO.a 0.28 0.27
+        {rail width}                      M1.a  0.48 0.16
+        {VDDL rail width}                 M2.a  0.30 0.20
     }
 }
 
@@ -124,14 +148,44 @@ foreach {item rule name direction} $template_cases::moves {
     } -match glob -result [list "$item is * um, below $rule * um"]
 }
 
-test template-2.[incr number] {an island 1.79 um from the band fails NW.b1} -setup {
+test template-2.[incr number] {an island 1.795 um from the band fails NW.b1} -setup {
     template_cases::save
 } -body {
-    set template::island_top [expr {$template::band_bottom - 1.79}]
+    set template::island_top [expr {$template::band_bottom - 1.795}]
     template_cases::failures_for "island to band" NW.b1
 } -cleanup {
     template_cases::restore
-} -result {{island to band is 1.790 um, below NW.b1 1.800 um}}
+} -result {{island to band is 1.795 um, below NW.b1 1.800 um}}
+
+# The six rows with margin, each set one grid step past the kit's value and
+# then at it. Two VDD edge taps move together, so their gap steps by 0.01 um
+# for each 5 nm step of the inset.
+foreach {item rule name past at message} {
+    {VSS edge tap to island}          NW.f1 island_bottom  0.765 0.77 {0.615 um, below NW.f1 0.620 um}
+    {VDD edge tap to other diffusion} Act.b vdd_strip      0.355 0.36 {0.205 um, below Act.b 0.210 um}
+    {VDD edge taps of two rows}       Act.b edge_tap_inset 0.58  0.585 {0.200 um, below Act.b 0.210 um}
+    {oxide past an edge tap}          TGO.a oxide_over     0.415 0.42 {0.265 um, below TGO.a 0.270 um}
+    {rail width}                      M1.a  rail_width     0.155 0.16 {0.155 um, below M1.a 0.160 um}
+    {VDDL rail width}                 M2.a  vddl_width     0.195 0.20 {0.195 um, below M2.a 0.200 um}
+} {
+    test template-2.[incr number] "$item fails $rule with $name at $past" -setup {
+        template_cases::save
+    } -body {
+        set template::$name $past
+        template_cases::failures_for $item $rule
+    } -cleanup {
+        template_cases::restore
+    } -result [list "$item is $message"]
+
+    test template-2.[incr number] "$item passes $rule with $name at $at" -setup {
+        template_cases::save
+    } -body {
+        set template::$name $at
+        template_cases::failures_for $item $rule
+    } -cleanup {
+        template_cases::restore
+    } -result {}
+}
 
 test template-2.[incr number] {a row height off the track grid fails} -setup {
     template_cases::save
@@ -184,5 +238,42 @@ test template-4.4 {a rule table without NW_b1 is an error naming NW_b1} -body {
     set rules [template::kit_rules [file join $template_cases::cases rules_without_nw_b1.json]]
     template::rule_failures $rules
 } -returnCodes error -result "the kit's rule table has no NW_b1"
+
+# independent numbers
+test template-5.1 {every rule row has a number worked out by hand} -body {
+    set rows [lmap row [template::rule_rows [template_cases::kit]] {list [lindex $row 0] [lindex $row 2]}]
+    set hand [lmap {item rule value bound} $template_cases::expected {list $item $rule}]
+    list [lmap row $rows {if {$row in $hand} continue; set row}] \
+        [lmap row $hand {if {$row in $rows} continue; set row}]
+} -result {{} {}}
+
+set number 1
+foreach {item rule value bound} $template_cases::expected {
+    test template-5.[incr number] "$item is $value against $rule $bound" -body {
+        lassign [template_cases::row $item $rule] - got - limit
+        format "%.3f %.3f" $got $limit
+    } -result [format "%.3f %.3f" $value $bound]
+}
+
+# least positive value
+test template-6.1 {the least positive value is found with the least first} -body {
+    template::least_positive {-0.2 0.28 0.76}
+} -result 0.28
+
+test template-6.2 {the least positive value is found with the least last} -body {
+    template::least_positive {0.76 -0.2 0.28}
+} -result 0.28
+
+test template-6.3 {zero is not a positive value} -body {
+    template::least_positive {0 0.48}
+} -result 0.48
+
+test template-6.4 {a list without a positive value is an error} -body {
+    template::least_positive {0 -0.2}
+} -returnCodes error -result {no positive value among 0 -0.2}
+
+test template-6.5 {two VDD edge taps inset 0.62 um leave 0.28 um at the nearest offset} -body {
+    format %.3f [template::edge_tap_gap]
+} -result 0.280
 
 cleanupTests

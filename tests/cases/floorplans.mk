@@ -8,5 +8,5 @@ GDS := $(FLOORPLANS:%=build/floorplans/gds/%.gds)
 floorplans: $(GDS)
 	signoff run tests/cases/floorplans.toml --only drc,abutment -v
 
-$(GDS): build/floorplans/gds/%.gds: tests/cases/$$*/$$*.tcl cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
+$(GDS): build/floorplans/gds/%.gds: tests/cases/$$*/$$*.tcl tests/cases/$$*/$$*.cdl cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 	@cells/draw.sh $* tests/cases/$* build/floorplans

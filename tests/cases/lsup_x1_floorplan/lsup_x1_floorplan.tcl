@@ -1,6 +1,3 @@
-# The floorplan places every device of lsup_x1 at its planned size with only
-# the wiring that the kit's DRC needs. It confirms the row height and is not
-# a library cell.
 proc lsup_x1_floorplan {} {
     template::begin lsup_x1_floorplan 18
     template::rails

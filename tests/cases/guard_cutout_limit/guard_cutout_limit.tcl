@@ -1,8 +1,0 @@
-# Test input for tests/generators.test, deliberately not a library cell: the empty cut-out keeps exactly 0.43 um from all four edges, so the build must accept it.
-proc guard_cutout_limit {} {
-    template::begin guard_cutout_limit 4
-    template::rails
-    template::band
-    template::cutout 0.43 0.43 1.49 6.29
-    template::finish
-}

@@ -1,8 +1,0 @@
-# Test input for tests/generators.test, deliberately not a library cell: the unwired thick-oxide NMOS has the kit's least width and length, so the build must accept it.
-proc guard_nmos_limit {} {
-    template::begin guard_nmos_limit 4
-    template::rails
-    template::band
-    devices::hv_nmos 1.015 1.15 0.15 0.45
-    template::finish
-}

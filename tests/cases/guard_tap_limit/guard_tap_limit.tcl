@@ -1,8 +1,0 @@
-# Test input for tests/generators.test, deliberately not a library cell: the tap is exactly one contact and its diffusion surround, so the build must accept it.
-proc guard_tap_limit {} {
-    template::begin guard_tap_limit 4
-    template::rails
-    template::band
-    devices::ptap 0.60 0.90 0.90 1.20 {{0.75 1.05}}
-    template::finish
-}

@@ -1,0 +1,2 @@
+.SUBCKT guard_cutout_least VDD VDDL VSS
+.ENDS

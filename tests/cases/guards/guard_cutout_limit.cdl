@@ -1,0 +1,2 @@
+.SUBCKT guard_cutout_limit VDD VDDL VSS
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT guard_edge_tap_limit VDD VDDL VSS
+.ENDS

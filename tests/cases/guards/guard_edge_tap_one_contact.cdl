@@ -1,0 +1,2 @@
+.SUBCKT guard_edge_tap_one_contact VDD VDDL VSS
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT guard_island_limit VDD VDDL VSS
+.ENDS

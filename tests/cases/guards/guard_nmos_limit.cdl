@@ -1,0 +1,2 @@
+.SUBCKT guard_nmos_limit VDD VDDL VSS
+.ENDS

@@ -1,0 +1,7 @@
+proc guard_tap_bottom {} {
+    template::begin guard_tap_bottom 4
+    template::rails
+    template::band
+    devices::ptap 0.60 0.90 0.90 1.20 {{0.75 1.045}}
+    template::finish
+}

@@ -1,0 +1,2 @@
+.SUBCKT guard_tap_limit VDD VDDL VSS
+.ENDS

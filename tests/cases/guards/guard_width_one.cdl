@@ -1,0 +1,2 @@
+.SUBCKT guard_width_one VDD VDDL VSS
+.ENDS

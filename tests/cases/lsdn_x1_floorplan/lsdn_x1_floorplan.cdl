@@ -1,0 +1,2 @@
+.SUBCKT lsdn_x1_floorplan VDD VDDL VSS
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT lsup_x1_floorplan VDD VDDL VSS
+.ENDS

@@ -1,0 +1,16 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+test sample-1 {a sum} -body {
+    expr {1 + 1}
+} -result 2
+
+test sample-2 {a length} -body {
+    string length abc
+} -result 3
+
+test sample-3 {a sort} -body {
+    lsort {b a}
+} -result {a b}
+
+cleanupTests

@@ -1,0 +1,2 @@
+.SUBCKT bad_layer VDD VDDL VSS
+.ENDS

@@ -1,0 +1,6 @@
+proc garbled_source {} {
+    template::begin garbled_source 2
+    template::rails
+    template::band
+
+    template::finish

@@ -1,0 +1,2 @@
+.SUBCKT other_subckt_x1 VDD VDDL VSS
+.ENDS

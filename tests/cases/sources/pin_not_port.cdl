@@ -1,0 +1,2 @@
+.SUBCKT pin_not_port VDD VDDL VSS
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT port_not_drawn A VDD VDDL VSS
+.ENDS
