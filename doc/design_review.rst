@@ -3,10 +3,10 @@ Design review findings
 ======================
 
 This document is the project's record of the findings of the plan's design
-review, R1 to R12, and of one further case, S1, which came from a second
-reading of the architecture plan. Each finding has a short section that gives
-the failing case, the severity, the fix, the status and the test or run that
-covers it.
+review, R1 to R12, and of the findings S1 to S5, which came from a second
+reading of the architecture plan and from probes on the landed template. Each
+finding has a short section that gives the failing case, the severity, the
+fix, the status and the test or run that covers it.
 
 A finding is covered when ``make test`` or ``signoff run
 signoff/mostrand.toml`` holds a test or a check that fails on its failing case.
@@ -21,7 +21,8 @@ State of the library
 ====================
 
 Only tap, fill and inv_x1 are drawn. They pass drc, abutment, lvs, pex, lef and
-original in ``signoff run signoff/mostrand.toml``. Device floorplans of lsup_x1
+original in ``signoff run signoff/mostrand.toml``, and their macros say
+SYMMETRY X Y. Device floorplans of lsup_x1
 and lsdn_x1 are drawn as test cases under tests/cases/ to confirm the 16-track
 row, and ``make floorplans`` runs signoff's drc and abutment on them through
 tests/cases/floorplans.toml. Both checks pass on them. No characteriser,
@@ -380,32 +381,171 @@ S1. Up-shifter pull-downs at the cold contention corner
    * - Severity
      - High.
    * - Fix
-     - Every up-shifter is also sized at a cold contention corner, at VDDL
-       1.08 V, VDD 3.3 V and -40 C, once with the sf process (slow NMOS and
-       fast PMOS) and once with ss. A full-swing switching test at that corner
-       gates the project's own bench from the cell's first layout on.
+     - Every up-shifter is also sized at two cold contention points, sf and
+       ss at -40 C with VDDL at 1.08 V. The plan first set VDD to 3.3 V
+       there, and its later finding S9 raised it to 3.6 V, the top of VDD's
+       range. A full-swing switching test at these points gates the
+       project's own bench from the cell's first layout on.
    * - Probe
      - The decks in ``tests/cases/cold_contention/`` simulate an up-shifter
        at the lsup_x1 floorplan's sizes (PMOS pair 0.50 um, output inverter
        1.2 um and 1.0 um, thin input inverter) on schematic netlists, with
        the pull-down width swept from 1.0 um to 2.4 um. Each deck was run
        once with ``PDK=ihp-sg13g2 ngspice -b DECK.sp`` beside the kit's
-       ``.spiceinit``. The table gives the least pull-down width at which the
-       output follows both edges of a 1.08 V input within 19 ns.
+       ``.spiceinit``, at VDD 3.3 V for the cold points. No deck was run at
+       VDD 3.6 V. The table below gives the least pull-down width at which
+       the output follows both edges of a 1.08 V input within 19 ns.
    * - Result
-     - 1.4 um at ss, 125 C, VDD 3.0 V (ss_125c_3p0v.sp) and at tt, 25 C,
-       VDD 3.3 V (tt_25c_3p3v.sp). 1.7 um at ss, -40 C, VDD 3.3 V
-       (ss_m40c_3p3v.sp). 1.8 um at sf, -40 C, VDD 3.3 V (sf_m40c_3p3v.sp).
-       The case holds in direction, and the cold sf corner with VDD at 3.3 V
-       is the one that sizes the pull-downs. For this circuit it asks for
-       about 1.3 times the width of the hot slow corner, less than the
-       estimate above. The floorplan's 2.0 um pull-downs keep a margin of
-       1.4 hot and 1.1 at the cold corner.
+     - The cold sf point is the one that sizes the pull-downs. For this
+       circuit it asks for about 1.3 times the width of the hot slow corner,
+       less than the estimate above, so the case holds in direction. The
+       floorplan's 2.0 um pull-downs keep a margin of 1.4 hot and 1.1 at the
+       cold sf point.
    * - Status
      - Not built yet, because no up-shifter is drawn. The probe is not a
        bench and gates nothing.
    * - Covered by
      - Not built yet. The switching test is held under
        plan:bench:cold_contention. The locked limits name only the typ and
-       slow corners, so this corner is run by the project's own bench and not
-       by signoff spec.
+       slow corners, so these points are run by the project's own bench and
+       not by signoff spec.
+
+.. list-table:: Least pull-down width in the cold-contention probe
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Deck
+     - Process, temperature, VDD
+     - Least width
+   * - ss_125c_3p0v.sp
+     - ss, 125 C, 3.0 V
+     - 1.4 um
+   * - tt_25c_3p3v.sp
+     - tt, 25 C, 3.3 V
+     - 1.4 um
+   * - ss_m40c_3p3v.sp
+     - ss, -40 C, 3.3 V
+     - 1.7 um
+   * - sf_m40c_3p3v.sp
+     - sf, -40 C, 3.3 V
+     - 1.8 um
+
+S2. Flipped rows left empty
+===========================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - With the macros at SYMMETRY Y, an OpenROAD floorplan of five
+       mostrand_hv rows, alternating R0 and MX, got no tap, end cap or cell in
+       its two MX rows from tapcell or either placer, and nothing was
+       reported.
+   * - Severity
+     - High.
+   * - Fix
+     - ``template::begin`` gives every row cell SYMMETRY X Y, and
+       ``cells/lef.tcl`` refuses a macro that does not say it. The site keeps
+       SYMMETRY Y.
+   * - Status
+     - Partly covered. The committed LEF says SYMMETRY X Y for tap, fill and
+       inv_x1. No block has been placed with it yet.
+   * - Covered by
+     - views-4.1 and views-4.2 in ``make test`` read the rebuilt and the
+       committed LEF, views-4.3 the site, and views-5.2 gives
+       ``cells/lef.tcl`` a macro with SYMMETRY Y alone. The placed block,
+       which shows cells in the flipped rows, is held under
+       plan:block:central and mostrand:routed.
+
+S3. VDDL rails out of pdngen's reach
+====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - ``add_pdn_connect`` from Metal4 to Metal2 reports that it finds no
+       shapes on Metal2, because the VDDL rails are cell pins and not grid
+       shapes.
+   * - Severity
+     - High.
+   * - Fix
+     - The block script draws a Metal2 special wire of VDDL over each row's
+       rail with OpenDB and runs pdngen a second time with the existing grid
+       and Metal4 VDDL straps down to Metal2.
+   * - Status
+     - Not built yet, because the block does not exist.
+   * - Covered by
+     - Not built yet. The block and its script are held under
+       plan:block:central and mostrand:routed. The fault that leaves the
+       VDDL straps out is held under plan:fault:block_vddl_straps. It can
+       only be caught once the block holds a VDDL device, since a floating
+       VDDL passes routed while the block has only tap, fill and inv_x1.
+
+S4. The kit's deck beside kit core rows
+=======================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The kit's deck joins nets through transistor channels, so it takes
+       the 3.3 V band and a kit row's 1.2 V NWell for one net and checks
+       NW.b (0.62 um) instead of NW.b1 (1.80 um). At VDD-to-VDD gaps of
+       0.86 to 1.16 um it reports clean while the wells touch.
+   * - Severity
+     - Medium.
+   * - Fix
+     - doc/template.rst states the least gaps to kit rows (1.26 um on the
+       grid for three facings, 3.36 um for VDD to VDD, 2.40 um side by
+       side). The full demonstrator holds a kit core region at those gaps,
+       checked by DRC and LVS, and the project's own well check measures
+       wells that come closer than NW.b1 without touching.
+   * - Status
+     - Documented from a probe. Nothing in the repository holds it yet.
+   * - Covered by
+     - Not built yet. The full demonstrator is held under plan:block:demo
+       and the well check under plan:check:well.
+
+S5. Silent errors and one-sided tests
+=====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - A cell that painted an unknown layer built with exit 0 and a GDS. A
+       batch of 32 mutations of the product code was run against
+       ``make test`` at 62fe052, and 15 of them passed. Among them were
+       guards checked on one side only, a least-gap picker that returned the
+       greatest, a rule row computed without its half tap and supplies
+       numbered in another order.
+   * - Severity
+     - Medium.
+   * - Fix
+     - ``cells/build.tcl`` fails the build on any line that Magic prints to
+       stderr while it draws and writes a cell, and removes the GDS.
+       ``cells/draw.sh`` fails and removes the GDS when Magic or
+       ``cells/oxide.py`` fails. ``cells/lef.tcl`` fails on a missing LEF.
+       Ports follow the ``.subckt`` line. Each guard has a case on each
+       side, each rule row is compared with a number worked out by hand,
+       and ``tests/all.tcl`` fails unless every test file reports its
+       totals, every failure is a listed miss and the count reaches
+       tests/expected_count.
+   * - Status
+     - Covered, for the mutations listed below.
+   * - Covered by
+     - build-2.4 (unknown layer), build-3.1 to build-3.4 (schematic and
+       ports), build-4.1 to build-4.3 (``cells/draw.sh``), views-2.* (port
+       indices against the ``.subckt`` line of every cell), views-5.1 to
+       views-5.3 (``cells/lef.tcl``), generators-1.* to generators-8.* (one
+       case on each side of every guard), oxide-2.5 to oxide-2.8 (each
+       corner of a cut-out), template-2.* (one grid step past each limit),
+       template-5.* (hand numbers) and template-6.* (least positive value in
+       both orders), and runner-1.* to runner-4.* (the test runner on copies
+       of a sample suite, with a planted file that calls ``exit 0`` and a
+       planted copy that returns early).

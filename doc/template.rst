@@ -5,8 +5,8 @@ Every mostrand cell is drawn on one row template. The template fixes the site,
 the supply rails, the wells, the strips along the rail edges and the
 ThickGateOx layer, so that any two cells abut in either mirror and in rows
 flipped across either rail. The numbers live in ``cells/template.tcl`` as the
-variables of namespace ``template``, and the procedures there draw them. This
-page gives each value with the kit rule that sets it. The rule values are
+variables of namespace ``template``, and the procedures there draw them. Each
+value below is given with the kit rule that sets it. The rule values are
 those of the kit's DRC table (``sg13g2_tech_default.json`` in the kit's
 KLayout deck), which the tests in ``tests/template.test`` read.
 
@@ -28,9 +28,15 @@ Site and row
      - 6.72 um
      - 16 Metal1 tracks of 0.42 um. The ringed PMOS pair of R1 in the design
        review sets it (see Height below)
-   * - Symmetry
+   * - Site symmetry
      - Y
      - Cells are placed in either mirror about the vertical axis
+   * - Macro symmetry
+     - X Y
+     - Rows alternate R0 and MX. With SYMMETRY Y alone on the macros,
+       OpenROAD's tapcell and both placers leave every MX row empty and
+       report nothing, so ``template::begin`` sets X Y and
+       ``cells/lef.tcl`` refuses a macro without it
    * - Cell width
      - whole sites
      - ``template::begin`` refuses any other width
@@ -56,8 +62,10 @@ Supplies
      - M2.a is 0.20 um. It is drawn in every cell, fill and tap included, so
        that a filled row carries one continuous VDDL line
 
-Pins are numbered signals first, in the order drawn, then VDD, VDDL and VSS.
-This is the order of every ``.subckt`` line under ``cells/``.
+Ports are numbered in the order of the cell's ``.subckt`` line in its
+hand-written ``.cdl``, whatever the order in which they are drawn. The build
+stops when a drawn pin is missing from that line or a port of the line is not
+drawn.
 
 Wells
 -----
@@ -159,8 +167,12 @@ VDD and VSS taps into every cell.
        cut-outs
    * - Cut-out margin to every cell edge
      - 0.43 um
-     - Two cut-outs facing across an edge leave TGO.e and TGO.f (0.86 um)
-       between them
+     - Two cut-outs facing across an edge leave TGO.f (0.86 um) of
+       ThickGateOx between them
+   * - Least cut-out width and height
+     - 0.86 um
+     - A cut-out is a space in ThickGateOx, so TGO.e (0.86 um) bounds it in
+       both directions. ``template::cutout`` refuses a smaller one
    * - Cut-out margin to thin Activ
      - 0.27 um
      - TGO.b
@@ -179,6 +191,58 @@ layer the same way. Magic's own mask hints (cell property
 ``MASKHINTS_THKOX``) were tried first and dropped. Magic 8.3.629 saved them
 into no ``.mag``, and for some cell names its GDS output kept only the first
 rectangle of the hint, with no error.
+
+Next to the kit's core rows
+---------------------------
+
+In the chip, rows of the kit's core cells (site CoreSite, 3.78 um, 1.2 V on
+the top rail) drive mostrand rows. A probe with the kit's DRC, density
+aside, between rows of tap, inv_x1 and fill and rows of kit inverters,
+buffers and ties found the least clean gaps below. A gap is measured between
+the two row edges, on which the rails are centred. The figures come from that
+probe only. The full demonstrator, with a region of kit rows beside the
+mostrand rows, is the build that will hold them, and it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Facing
+     - Least clean gap
+     - On the 0.42 um grid
+     - Set by
+   * - mostrand VSS to kit VSS
+     - 0.85 um
+     - 1.26 um
+     - TGO.b, because mostrand's ThickGateOx reaches 0.43 um past its edge
+   * - mostrand VSS to kit VDD
+     - 1.16 um, or 1.29 um with VDDL islands on their own net
+     - 1.26 um (1.68 um)
+     - NW.f1 and NW.b1
+   * - mostrand VDD to kit VSS
+     - 1.16 um
+     - 1.26 um
+     - NW.f
+   * - mostrand VDD to kit VDD
+     - 2.96 um
+     - 3.36 um
+     - NW.b1 between the 3.3 V band and the 1.2 V NWell
+
+Side by side, the last kit site and the first mostrand site must be 2.40 um
+apart. The kit cells' NWell reaches 0.24 um past their side edge and the
+mostrand band starts at the row edge, so NW.b1 (1.80 um) needs 2.04 um, which
+is 2.40 um on the site grid. Within one row, a kit cell may stand only beside
+a mostrand tap, at least 2.04 um away. The two libraries cannot share a rail,
+because the ThickGateOx overhang would lie over the kit's thin devices and
+their rail contacts sit half a site apart (x = 0.48 k here, 0.24 + 0.48 k in
+the kit).
+
+The kit's deck joins nets through transistor channels. In a real block it
+therefore takes the 3.3 V band and a kit row's 1.2 V NWell for one net and
+checks only NW.b (0.62 um) between them, so it reports a VDD-to-VDD gap of
+0.86 to 1.16 um as clean although the wells touch. LVS of the block catches
+that short. Wells that come closer than NW.b1 without touching pass both, so
+the full demonstrator carries the project's own well check for them.
 
 Height
 ------

@@ -72,9 +72,11 @@ test build-2.3 {a source without the cell's procedure fails naming the cell} -bo
     build_cases::build bad_source $build_cases::cases
 } -match glob -result {1 {mag: bad_source: */bad_source.tcl defines no procedure bad_source} {}}
 
-test build-2.4 {a layer unknown to Magic fails naming the cell, with no GDS} -body {
-    build_cases::build bad_layer $build_cases::cases
-} -result {1 {mag: bad_layer: Magic reported: Unrecognized layer: nosuchlayer} {}}
+test build-2.4 {a layer unknown to Magic fails naming the cell, with no view written} -body {
+    lassign [build_cases::build bad_layer $build_cases::cases] status messages written
+    list $status $messages $written \
+        [glob -nocomplain -directory [file join $build_cases::output mag] bad_layer.*]
+} -result {1 {mag: bad_layer: Magic reported: Unrecognized layer: nosuchlayer} {} {}}
 
 # schematic and port order
 test build-3.1 {a cell without a schematic fails naming the cell} -body {

@@ -30,7 +30,7 @@ make signoff
 make test
 ```
 
-`make signoff` rebuilds every view from source and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It runs the project's own tests and ends with a line `N passed, N failed`.
+`make signoff` rebuilds every view from source and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
 
 | target | does |
 |---|---|
@@ -42,6 +42,21 @@ make test
 | `make clean` | removes build/ |
 
 signoff reads the GDS in build/gds/ and never the .mag. ThickGateOx over the whole cell is added to the GDS after Magic writes it (cells/oxide.py), so a layout taken from the .mag has gaps in ThickGateOx. doc/template.rst gives the reason.
+
+A cell's build stops, naming the cell, on any error that Magic prints while it draws or writes the cell, and no GDS is left behind.
+
+## Adding a cell
+
+A new cell needs these files and entries.
+
+| item | what it holds |
+|---|---|
+| `cells/CELL/CELL.tcl` | a procedure `CELL` that draws the cell with the procedures of cells/template.tcl and cells/devices.tcl, from `template::begin` to `template::finish` |
+| `cells/CELL/CELL.cdl` | the schematic, written by hand. Its `.subckt` line gives the port order of the layout |
+| `cells/CELL/CELL.v` | the Verilog model of the cell's function |
+| signoff/mostrand.toml | the cell's name in the `cells` list of `[library]` |
+| lef/mostrand.lef | the rebuilt LEF, copied in by `make update` after `make lef` |
+| signoff/pending | a row for each check, bench or specification row of the cell that is not met yet, and the cell's `plan:cell` row removed |
 
 ## Tools
 
@@ -61,11 +76,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | cells/ | the row template, the device calls, the batch scripts, and one folder per cell with its .tcl, .cdl and .v |
 | lef/ | the committed LEF, compared with the rebuilt one on every sign-off |
-| lib/ | the committed Liberty files at the typical and slow corners, once the characteriser lands |
-| char/ | the characteriser and its Liberty writer |
-| benches/ | the bench scripts and their deck templates |
-| checks/ | the template check and the hardening deck |
-| block/ | the demonstrator block's Verilog, constraints and flow scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the reference documents of the library |
-| tests/ | the project's tests, with tests/cases/ for inputs the project writes, tests/fixtures/ for files from elsewhere and tests/faults/ for the fault patches |
+| tests/ | the project's tests, with the inputs that the project writes in tests/cases/ |
