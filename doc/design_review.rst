@@ -537,9 +537,10 @@ S5. Silent errors and one-sided tests
        totals, every failure is a listed miss and the count reaches
        tests/expected_count.
    * - Status
-     - Covered, for the mutations listed below.
+     - Covered, for the mutations in the table below.
    * - Covered by
-     - build-2.4 (unknown layer), build-3.1 to build-3.4 (schematic and
+     - build-2.4 (unknown layer), build-2.5 (a GDS that Magic cannot
+       write), build-3.1 to build-3.4 (schematic and
        ports), build-4.1 to build-4.3 (``cells/draw.sh``), views-2.* (port
        indices against the ``.subckt`` line of every cell), views-5.1 to
        views-5.3 (``cells/lef.tcl``), generators-1.* to generators-8.* (one
@@ -549,3 +550,89 @@ S5. Silent errors and one-sided tests
        both orders), and runner-1.* to runner-4.* (the test runner on copies
        of a sample suite, with a planted file that calls ``exit 0`` and a
        planted copy that returns early).
+
+The mutations below were each applied by a text replacement to one file of a
+copy of commit 230e012, and ``tclsh tests/all.tcl -jobs 2`` was run on the
+copy. The script that applied them is not committed. The first group is the
+list of the repair issue, the second was added in the same run.
+
+.. list-table:: Mutations of the product code and the tests that fail on them
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Mutation
+     - Failed tests
+   * - ``template::cutout`` without its right-edge test
+     - generators-2.2
+   * - ``template::cutout`` without its top-edge test
+     - generators-2.4
+   * - ``template::island`` without its right-side test
+     - generators-4.2
+   * - ``template::begin`` accepting 0 sites
+     - generators-1.2
+   * - the edge-contact guard removed
+     - generators-5.4
+   * - ``devices::tap`` enclosure checked on the left only
+     - generators-7.2 to generators-7.4
+   * - ``cells/oxide.py`` testing the lower-left corner of a cut-out only
+     - oxide-2.6, oxide-2.8
+   * - ``cells/oxide.py`` testing the upper-right corner only
+     - oxide-2.5, oxide-2.7
+   * - the least positive gap picker returning the greatest
+     - template-2.24, template-5.13, template-6.1, template-6.2,
+       template-6.5
+   * - "band over the VDD edge tap" without the half tap
+     - template-5.8, and the count fell below tests/expected_count
+   * - ports numbered in the order drawn
+     - views-2.tap, views-2.fill, views-2.inv_x1
+   * - supplies numbered VSS VDD VDDL after the signals
+     - views-2.tap, views-2.fill, views-2.inv_x1
+   * - ``cells/draw.sh`` exiting 0 after a Magic failure
+     - build-4.1
+   * - ``cells/draw.sh`` exiting 0 from every failure
+     - build-4.1, build-4.2
+   * - ``cells/oxide.py ... || true`` in ``cells/draw.sh``
+     - build-4.2
+   * - ``cells/lef.tcl`` skipping a cell without a LEF
+     - views-5.1
+   * - ``cells/lef.tcl`` without its SYMMETRY test
+     - views-5.2
+   * - ``template::begin`` setting SYMMETRY Y
+     - views-1.1, views-4.1, views-5.1
+   * - ``cells/build.tcl`` without its test for Magic errors after drawing
+     - build-2.4
+   * - ``template::cutout`` without its width test against TGO.e
+     - generators-3.1
+   * - ``template::cutout`` without its height test against TGO.e
+     - generators-3.2
+   * - ``tests/all.tcl`` without its expected count
+     - runner-1.2, runner-2.2
+   * - ``tests/all.tcl`` without its test for a file that reports no totals
+     - runner-2.1, runner-2.3
+   * - ``template::cutout`` without its left-edge test
+     - generators-2.1
+   * - ``template::cutout`` without its bottom-edge test
+     - generators-2.3
+   * - ``template::island`` without its left-side test
+     - generators-4.1
+   * - ``template::vdd_edge_tap`` without its right-side test
+     - generators-5.2
+   * - ``template::ring`` without its test against the band
+     - generators-8.1
+   * - ``template::finish`` accepting a pin that is not a port
+     - build-3.4
+   * - ``template::finish`` accepting a port that is not drawn
+     - build-3.3
+   * - ``tests/all.tcl`` keeping a listed miss that passes
+     - runner-3.3
+   * - ``tests/all.tcl`` accepting skipped cases
+     - runner-2.4
+   * - ``tests/all.tcl`` always exiting 0
+     - runner-1.2 and ten more runner cases. The mutated runner then
+       exits 0 itself, so ``.ci/run`` also fails on a ``problem:`` line or
+       a missing closing line in the output of ``make test``
+   * - ``cells/build.tcl`` without its test for Magic errors while the views
+       are written
+     - none in that run. build-2.5, which makes the GDS path a folder so
+       that Magic cannot write it, was added after it and fails on this
+       mutation

@@ -13,6 +13,10 @@ if {$folder eq ""} {
     set folder [file dirname [file normalize [info script]]]
 }
 set jobs [dict get $given jobs]
+if {![string is integer -strict $jobs]} {
+    puts stderr "-jobs takes a whole number, not '$jobs'"
+    exit 2
+}
 if {$jobs < 1} {
     set jobs [exec nproc]
 }

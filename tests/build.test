@@ -78,6 +78,15 @@ test build-2.4 {a layer unknown to Magic fails naming the cell, with no view wri
         [glob -nocomplain -directory [file join $build_cases::output mag] bad_layer.*]
 } -result {1 {mag: bad_layer: Magic reported: Unrecognized layer: nosuchlayer} {} {}}
 
+test build-2.5 {a GDS that Magic cannot write fails naming the cell} -body {
+    set tree [file join $build_cases::output blocked]
+    file mkdir [file join $tree gds guard_width_one.gds]
+    lassign [build_cases::run env CELL=guard_width_one \
+        CELL_DIR=[file join $build_cases::root tests cases guards] BUILD_DIR=$tree \
+        magic -dnull -noconsole -rcfile [build_cases::magicrc] cells/build.tcl] status text
+    list $status [lsearch -all -inline -glob [split $text \n] "mag: *"]
+} -match glob -result {1 {{mag: guard_width_one: Magic reported: Cannot open */guard_width_one.gds to write GDS-II stream output}}}
+
 # schematic and port order
 test build-3.1 {a cell without a schematic fails naming the cell} -body {
     build_cases::build no_schematic $build_cases::cases

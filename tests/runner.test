@@ -30,9 +30,11 @@ proc runner_cases::run {name files count {misses ""}} {
         puts $f $count
         close $f
     }
-    set f [open [file join $folder misses] w]
-    puts -nonewline $f $misses
-    close $f
+    if {$misses ne "none"} {
+        set f [open [file join $folder misses] w]
+        puts -nonewline $f $misses
+        close $f
+    }
 
     set log [file join $output $name.txt]
     set status 0
@@ -92,6 +94,10 @@ test runner-3.3 {a listed miss that passes fails the run} -body {
 test runner-3.4 {a misses line without a reason fails the run} -body {
     runner_cases::run misses_garbled {sample.test} 3 "sample-2\n"
 } -match glob -result {1 {3 passed, 0 failed} {{problem: */misses:1: not a test name and a reason: sample-2}}}
+
+test runner-3.5 {a missing misses list fails the run} -body {
+    runner_cases::run misses_missing {sample.test} 3 none
+} -match glob -result {1 {3 passed, 0 failed} {{problem: no misses list at */misses}}}
 
 # expected count
 test runner-4.1 {a missing expected count fails the run} -body {
