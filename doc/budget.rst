@@ -10,9 +10,9 @@ script prints each stage's wall time at its end.
 Measured stages
 ---------------
 
-Both runs were made on 2026-12-20 on the same eight-core machine. The
-two-core run was restricted to cores 0 and 1 with ``taskset -c 0,1``, so that
-``nproc`` gave 2 and every stage ran with two jobs.
+Both runs were made on 2026-12-20 at commit b9f006e on the same eight-core
+machine. The two-core run was restricted to cores 0 and 1 with ``taskset -c
+0,1``, so that ``nproc`` gave 2 and every stage ran with two jobs.
 
 .. list-table::
    :header-rows: 1
@@ -25,14 +25,15 @@ two-core run was restricted to cores 0 and 1 with ``taskset -c 0,1``, so that
      - What ran
    * - Installs and ``make test``
      - 5 min
-     - 59 s
-     - 44 s
-     - apt installs and 78 tcltest cases, of which the floorplan run of
-       signoff's drc and abutment and the Magic runs of the guard cases take
-       most
+     - 45 s
+     - 19 s
+     - apt installs and 172 tcltest cases in seven files, run
+       as many files at a time as there are cores. The floorplan run of signoff's drc and
+       abutment and the Magic runs of the guard, source and view cases
+       take most
    * - Cells, LEF, extraction
      - 3 min
-     - 3 s
+     - 2 s
      - 2 s
      - ``make mag lef extract`` for tap, fill and inv_x1
    * - Characterisation, two corners
@@ -47,14 +48,14 @@ two-core run was restricted to cores 0 and 1 with ``taskset -c 0,1``, so that
      - no block yet
    * - ``signoff run`` with benches and faults
      - 30 min
-     - 34 s
-     - 16 s
+     - 22 s
+     - 10 s
      - drc, abutment, lvs, pex, lef, original, logic, lock and rebuilt on
        three cells, with no bench and no fault yet
    * - CI in all
      - 53 min planned, 60 min limit
-     - 96 s
-     - 62 s
+     - 69 s
+     - 32 s
      -
 
 The figures cover only what exists today. Characterisation, the block, the
