@@ -27,10 +27,10 @@ machine. The two-core run was restricted to cores 0 and 1 with ``taskset -c
      - 5 min
      - 45 s
      - 19 s
-     - apt installs and 172 tcltest cases in seven files, run
-       as many files at a time as there are cores. The floorplan run of signoff's drc and
-       abutment and the Magic runs of the guard, source and view cases
-       take most
+     - apt installs and 172 tcltest cases in seven files, run as many
+       files at a time as there are cores. The floorplan run of signoff's
+       drc and abutment and the Magic runs of the guard, source and view
+       cases take most
    * - Cells, LEF, extraction
      - 3 min
      - 2 s
