@@ -1,38 +1,12 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval build_cases {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cases [file join $root tests cases sources]
     variable output [file join $root build test mag_[pid]]
-}
-
-proc build_cases::magicrc {} {
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-}
-
-# Runs a command from the repository root with an empty stdin and returns its
-# exit status and stderr. A command that cannot be started raises an error,
-# so a missing tool fails the test instead of passing for a refusal.
-proc build_cases::run {args} {
-    variable root
-    variable output
-    file mkdir $output
-    set errors [file join $output stderr.txt]
-    set here [pwd]
-    cd $root
-    set status 0
-    try {
-        exec {*}$args << {} > [file join $output stdout.txt] 2> $errors
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } finally {
-        cd $here
-    }
-    set channel [open $errors]
-    set text [read $channel]
-    close $channel
-    return [list $status $text]
 }
 
 # Builds one cell from its own folder into the test tree and returns the exit
@@ -40,8 +14,8 @@ proc build_cases::run {args} {
 proc build_cases::build {cell folder} {
     variable root
     variable output
-    lassign [run env CELL=$cell CELL_DIR=$folder BUILD_DIR=$output \
-        magic -dnull -noconsole -rcfile [magicrc] [file join $root cells build.tcl]] status text
+    lassign [common::run $output env CELL=$cell CELL_DIR=$folder BUILD_DIR=$output \
+        magic -dnull -noconsole -rcfile [common::magicrc] [file join $root cells build.tcl]] status text
     set messages [lsearch -all -inline -glob [split $text \n] "mag: *"]
     set written [glob -nocomplain -directory [file join $output gds] *.gds]
     return [list $status [join $messages \n] $written]
@@ -56,7 +30,7 @@ test build-1.1 {magic, make and env are installed} -body {
 } -result {}
 
 test build-1.2 {the kit's Magic set-up is readable} -body {
-    file readable [build_cases::magicrc]
+    file readable [common::magicrc]
 } -result 1
 
 # broken cell sources
@@ -81,9 +55,9 @@ test build-2.4 {a layer unknown to Magic fails naming the cell, with no view wri
 test build-2.5 {a GDS that Magic cannot write fails naming the cell} -body {
     set tree [file join $build_cases::output blocked]
     file mkdir [file join $tree gds guard_width_one.gds]
-    lassign [build_cases::run env CELL=guard_width_one \
+    lassign [common::run $build_cases::output env CELL=guard_width_one \
         CELL_DIR=[file join $build_cases::root tests cases guards] BUILD_DIR=$tree \
-        magic -dnull -noconsole -rcfile [build_cases::magicrc] cells/build.tcl] status text
+        magic -dnull -noconsole -rcfile [common::magicrc] cells/build.tcl] status text
     list $status [lsearch -all -inline -glob [split $text \n] "mag: *"]
 } -match glob -result {1 {{mag: guard_width_one: Magic reported: Cannot open */guard_width_one.gds to write GDS-II stream output}}}
 
@@ -107,7 +81,7 @@ test build-3.4 {a pin that is not a port of the .subckt line fails} -body {
 # cells/draw.sh
 test build-4.1 {draw.sh fails when Magic fails, with no GDS} -body {
     set tree [file join $build_cases::output draw_magic]
-    lassign [build_cases::run cells/draw.sh bad_layer $build_cases::cases $tree] status text
+    lassign [common::run $build_cases::output cells/draw.sh bad_layer $build_cases::cases $tree] status text
     list $status [string match "*cell bad_layer failed*" $text] \
         [file exists [file join $tree gds bad_layer.gds]]
 } -result {1 1 0}
@@ -115,7 +89,7 @@ test build-4.1 {draw.sh fails when Magic fails, with no GDS} -body {
 test build-4.2 {draw.sh fails when cells/oxide.py cannot run, with no GDS} -body {
     set tree [file join $build_cases::output draw_oxide]
     set cases [file join $build_cases::root tests cases guards]
-    lassign [build_cases::run env PYTHON_EXE=[file join $tree no_such_python] \
+    lassign [common::run $build_cases::output env PYTHON_EXE=[file join $tree no_such_python] \
         cells/draw.sh guard_width_one $cases $tree] status text
     list $status [string match "*cell guard_width_one failed: cells/oxide.py*" $text] \
         [file exists [file join $tree gds guard_width_one.gds]]
@@ -124,7 +98,7 @@ test build-4.2 {draw.sh fails when cells/oxide.py cannot run, with no GDS} -body
 test build-4.3 {draw.sh draws a cell and adds its ThickGateOx} -body {
     set tree [file join $build_cases::output draw_clean]
     set cases [file join $build_cases::root tests cases guards]
-    lassign [build_cases::run cells/draw.sh guard_width_one $cases $tree] status text
+    lassign [common::run $build_cases::output cells/draw.sh guard_width_one $cases $tree] status text
     list $status $text [file size [file join $tree gds guard_width_one.gds]] \
         [file exists [file join $tree mag guard_width_one.oxide]]
 } -match glob -result {0 {} * 1}
@@ -133,7 +107,7 @@ test build-4.3 {draw.sh draws a cell and adds its ThickGateOx} -body {
 # MAKEFLAGS is dropped so that a -k or -n given to an outer make cannot change
 # how the inner one treats the refusal.
 test build-5.1 {make mag refuses KIT=nokit} -body {
-    lassign [build_cases::run env -u MAKEFLAGS make mag KIT=nokit] status text
+    lassign [common::run $build_cases::output env -u MAKEFLAGS make mag KIT=nokit] status text
     list [expr {$status != 0}] [lsearch -all -inline -glob [split $text \n] "*nokit*refused*"]
 } -match glob -result {1 {{*KIT=nokit is refused*}}}
 

@@ -1,37 +1,12 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval generator_cases {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cases [file join $root tests cases guards]
     variable output [file join $root build test generators_[pid]]
-}
-
-proc generator_cases::magicrc {} {
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-}
-
-# Runs a command from the repository root with an empty stdin and returns its
-# exit status and stderr. A command that cannot be started raises an error,
-# so a missing tool fails the test instead of passing for a refusal.
-proc generator_cases::run {folder args} {
-    variable root
-    file mkdir $folder
-    set errors [file join $folder stderr.txt]
-    set here [pwd]
-    cd $root
-    set status 0
-    try {
-        exec {*}$args << {} > [file join $folder stdout.txt] 2> $errors
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } finally {
-        cd $here
-    }
-    set channel [open $errors]
-    set text [read $channel]
-    close $channel
-    return [list $status $text]
 }
 
 # Builds one case from tests/cases/guards into a tree of its own and returns the
@@ -44,8 +19,8 @@ proc generator_cases::build {cell} {
     variable output
     set tree [file join $output $cell]
     file delete -force $tree
-    lassign [run $tree env CELL=$cell CELL_DIR=$cases BUILD_DIR=$tree \
-        magic -dnull -noconsole -rcfile [magicrc] [file join $root cells build.tcl]] status text
+    lassign [common::run $tree env CELL=$cell CELL_DIR=$cases BUILD_DIR=$tree \
+        magic -dnull -noconsole -rcfile [common::magicrc] [file join $root cells build.tcl]] status text
     set messages [lsearch -all -inline -glob [split $text \n] "mag: *"]
     set written [glob -nocomplain -tails -directory [file join $tree gds] *.gds]
     return [list $status [join $messages \n] $written]

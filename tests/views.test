@@ -1,6 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval view_cases {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cases [file join $root tests cases]
@@ -10,13 +12,6 @@ namespace eval view_cases {
 
 source [file join $view_cases::root cells template.tcl]
 
-proc view_cases::read_file {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc view_cases::write_file {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]
@@ -24,30 +19,10 @@ proc view_cases::write_file {path text} {
     close $f
 }
 
-# Runs a command from the repository root with an empty stdin and returns its
-# exit status and stderr. A command that cannot be started raises an error.
-proc view_cases::run {args} {
-    variable root
-    variable output
-    file mkdir $output
-    set errors [file join $output stderr.txt]
-    set here [pwd]
-    cd $root
-    set status 0
-    try {
-        exec {*}$args << {} > [file join $output stdout.txt] 2> $errors
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } finally {
-        cd $here
-    }
-    return [list $status [read_file $errors]]
-}
-
 # the library's cells, as signoff/mostrand.toml lists them
 proc view_cases::library {} {
     variable root
-    set text [read_file [file join $root signoff mostrand.toml]]
+    set text [common::read_file [file join $root signoff mostrand.toml]]
     if {![regexp -line {^cells *= *\[(.*)\]} $text - list]} {
         error "signoff/mostrand.toml has no cells list"
     }
@@ -58,7 +33,7 @@ proc view_cases::library {} {
 proc view_cases::mag_ports {path} {
     set label ""
     set ports {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [common::read_file $path] \n] {
         if {[regexp {^flabel \S+ .* (\S+)$} $line - name]} {
             set label $name
         } elseif {[regexp {^port (\d+) } $line - index]} {
@@ -71,7 +46,7 @@ proc view_cases::mag_ports {path} {
 # symmetry of every macro in a LEF file, as a list of cell and symmetry
 proc view_cases::symmetries {path} {
     set found {}
-    foreach {- cell body} [regexp -all -inline {(?s)\nMACRO (\S+)\n(.*?)\nEND \1\n} [read_file $path]] {
+    foreach {- cell body} [regexp -all -inline {(?s)\nMACRO (\S+)\n(.*?)\nEND \1\n} [common::read_file $path]] {
         set symmetry ""
         regexp -line {^\s*SYMMETRY ([^;]*?) ;} $body - symmetry
         lappend found $cell $symmetry
@@ -84,15 +59,14 @@ proc view_cases::build {} {
     variable root
     variable output
     variable cells [library]
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     foreach cell $cells {
-        lassign [run env CELL=$cell BUILD_DIR=$output \
-            magic -dnull -noconsole -rcfile $rc [file join $root cells build.tcl]] status text
+        lassign [common::run $output env CELL=$cell BUILD_DIR=$output \
+            magic -dnull -noconsole -rcfile [common::magicrc] [file join $root cells build.tcl]] status text
         if {$status != 0} {
             error "$cell did not build: $text"
         }
     }
-    lassign [run env BUILD_DIR=$output tclsh cells/lef.tcl {*}$cells] status text
+    lassign [common::run $output env BUILD_DIR=$output tclsh cells/lef.tcl {*}$cells] status text
     if {$status != 0} {
         error "cells/lef.tcl failed: $text"
     }
@@ -160,7 +134,7 @@ test views-4.2 {the committed LEF says SYMMETRY X Y for every row cell} -body {
 } -result [list [view_cases::library] {{X Y}}]
 
 test views-4.3 {the committed site keeps SYMMETRY Y} -body {
-    regexp -inline -line {^\s*SYMMETRY .*$} [view_cases::read_file [file join $view_cases::root lef site.lef]]
+    regexp -inline -line {^\s*SYMMETRY .*$} [common::read_file [file join $view_cases::root lef site.lef]]
 } -result {{  SYMMETRY Y ;}}
 
 # cells/lef.tcl refusals
@@ -168,23 +142,23 @@ test views-5.1 {cells/lef.tcl fails on a cell without a LEF and writes no librar
     set tree [file join $view_cases::output lef_missing]
     file mkdir [file join $tree mag]
     file copy [file join $view_cases::output mag tap.lef] [file join $tree mag tap.lef]
-    lassign [view_cases::run env BUILD_DIR=$tree tclsh cells/lef.tcl tap no_such_cell] status text
+    lassign [common::run $view_cases::output env BUILD_DIR=$tree tclsh cells/lef.tcl tap no_such_cell] status text
     list $status $text [file exists [file join $tree lef mostrand.lef]]
 } -match glob -result {1 {lef: no_such_cell: no LEF at */mag/no_such_cell.lef*} 0}
 
 test views-5.2 {cells/lef.tcl fails on a macro with SYMMETRY Y alone} -body {
     set tree [file join $view_cases::output lef_symmetry]
-    set text [view_cases::read_file [file join $view_cases::output mag tap.lef]]
+    set text [common::read_file [file join $view_cases::output mag tap.lef]]
     view_cases::write_file [file join $tree mag tap.lef] [string map {"SYMMETRY X Y ;" "SYMMETRY Y ;"} $text]
-    lassign [view_cases::run env BUILD_DIR=$tree tclsh cells/lef.tcl tap] status text
+    lassign [common::run $view_cases::output env BUILD_DIR=$tree tclsh cells/lef.tcl tap] status text
     list $status $text [file exists [file join $tree lef mostrand.lef]]
 } -match glob -result {1 {lef: tap: the macro in * does not say SYMMETRY X Y*} 0}
 
 test views-5.3 {cells/lef.tcl fails on a LEF without the cell's macro} -body {
     set tree [file join $view_cases::output lef_macro]
-    set text [view_cases::read_file [file join $view_cases::output mag tap.lef]]
+    set text [common::read_file [file join $view_cases::output mag tap.lef]]
     view_cases::write_file [file join $tree mag fill.lef] $text
-    lassign [view_cases::run env BUILD_DIR=$tree tclsh cells/lef.tcl fill] status text
+    lassign [common::run $view_cases::output env BUILD_DIR=$tree tclsh cells/lef.tcl fill] status text
     list $status $text
 } -match glob -result {1 {lef: fill: no MACRO fill in *}}
 
