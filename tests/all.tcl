@@ -130,7 +130,7 @@ foreach file $files {
         incr failed
         continue
     }
-    lassign $totals - total pass skip fail
+    lassign $totals - - pass skip fail
     incr passed $pass
     incr skipped $skip
     incr failed $fail
