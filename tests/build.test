@@ -12,10 +12,8 @@ namespace eval build_cases {
 # Builds one cell from its own folder into the test tree and returns the exit
 # status, the build's own messages and any GDS it wrote.
 proc build_cases::build {cell folder} {
-    variable root
     variable output
-    lassign [common::run $output env CELL=$cell CELL_DIR=$folder BUILD_DIR=$output \
-        magic -dnull -noconsole -rcfile [common::magicrc] [file join $root cells build.tcl]] status text
+    lassign [common::build_cell $output $cell $folder] status text
     set messages [lsearch -all -inline -glob [split $text \n] "mag: *"]
     set written [glob -nocomplain -directory [file join $output gds] *.gds]
     return [list $status [join $messages \n] $written]
@@ -55,9 +53,8 @@ test build-2.4 {a layer unknown to Magic fails naming the cell, with no view wri
 test build-2.5 {a GDS that Magic cannot write fails naming the cell} -body {
     set tree [file join $build_cases::output blocked]
     file mkdir [file join $tree gds guard_width_one.gds]
-    lassign [common::run $build_cases::output env CELL=guard_width_one \
-        CELL_DIR=[file join $build_cases::root tests cases guards] BUILD_DIR=$tree \
-        magic -dnull -noconsole -rcfile [common::magicrc] cells/build.tcl] status text
+    lassign [common::build_cell $tree guard_width_one \
+        [file join $build_cases::root tests cases guards]] status text
     list $status [lsearch -all -inline -glob [split $text \n] "mag: *"]
 } -match glob -result {1 {{mag: guard_width_one: Magic reported: Cannot open */guard_width_one.gds to write GDS-II stream output}}}
 

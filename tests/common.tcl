@@ -33,3 +33,11 @@ proc common::run {folder args} {
     }
     return [list $status [read_file $errors]]
 }
+
+# Builds one cell with cells/build.tcl from the folder of its source into
+# the tree given, and returns the exit status and stderr.
+proc common::build_cell {tree cell folder} {
+    variable root
+    return [run $tree env CELL=$cell CELL_DIR=$folder BUILD_DIR=$tree \
+        magic -dnull -noconsole -rcfile [magicrc] [file join $root cells build.tcl]]
+}

@@ -14,13 +14,11 @@ namespace eval generator_cases {
 # wrote. Each case gets its own tree so that a GDS left by an earlier case
 # cannot be taken for one written by a refused case.
 proc generator_cases::build {cell} {
-    variable root
     variable cases
     variable output
     set tree [file join $output $cell]
     file delete -force $tree
-    lassign [common::run $tree env CELL=$cell CELL_DIR=$cases BUILD_DIR=$tree \
-        magic -dnull -noconsole -rcfile [common::magicrc] [file join $root cells build.tcl]] status text
+    lassign [common::build_cell $tree $cell $cases] status text
     set messages [lsearch -all -inline -glob [split $text \n] "mag: *"]
     set written [glob -nocomplain -tails -directory [file join $tree gds] *.gds]
     return [list $status [join $messages \n] $written]

@@ -5,9 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval view_cases {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable cases [file join $root tests cases]
     variable output [file join $root build test views_[pid]]
-    variable cells {}
 }
 
 source [file join $view_cases::root cells template.tcl]
@@ -58,10 +56,9 @@ proc view_cases::symmetries {path} {
 proc view_cases::build {} {
     variable root
     variable output
-    variable cells [library]
+    set cells [library]
     foreach cell $cells {
-        lassign [common::run $output env CELL=$cell BUILD_DIR=$output \
-            magic -dnull -noconsole -rcfile [common::magicrc] [file join $root cells build.tcl]] status text
+        lassign [common::build_cell $output $cell [file join $root cells $cell]] status text
         if {$status != 0} {
             error "$cell did not build: $text"
         }
