@@ -1,0 +1,15 @@
+supply_range VDD 3.0 3.6
+supply_range VDDL 1.08 1.32
+
+cell tap {
+    physical tap
+}
+
+cell fill {
+    physical fill
+}
+
+cell inv_x1 {
+    input A VDD
+    output Y VDD {!A}
+}
