@@ -6,7 +6,7 @@ export MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 GDS := $(CELLS:%=build/gds/%.gds)
 TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
-.PHONY: all mag lef extract signoff test floorplans update kit clean
+.PHONY: all mag lef extract lib verilog signoff test floorplans update kit clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -31,13 +31,25 @@ build/lef/mostrand.lef: $(GDS) cells/lef.tcl
 extract: $(GDS)
 	signoff extract $(CONFIG)
 
-signoff: mag lef extract
+lib: extract lef
+	tclsh char/char.tcl $(CELLS)
+	tclsh char/liberty.tcl $(CELLS)
+
+verilog: lib
+	tclsh char/specify.tcl $(CELLS)
+
+signoff: mag lef extract lib verilog
 	signoff run $(CONFIG)
 
-update: lef
+update: lef verilog
 	cp build/lef/mostrand.lef build/lef/site.lef lef/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
-test:
+# The characteriser's tests compare the committed Liberty with the extracted
+# netlists, so the tests need the extraction first.
+test: extract
 	tclsh tests/all.tcl
 
 floorplans: mag

@@ -1,2 +1,5 @@
+`timescale 1ns / 1ps
+`celldefine
 module fill ();
 endmodule
+`endcelldefine
