@@ -1,0 +1,3 @@
+library (broken) {
+  time_unit : "1ns;
+}
