@@ -25,8 +25,10 @@ original in ``signoff run signoff/mostrand.toml``, and their macros say
 SYMMETRY X Y. Device floorplans of lsup_x1
 and lsdn_x1 are drawn as test cases under tests/cases/ to confirm the 16-track
 row, and ``make floorplans`` runs signoff's drc and abutment on them through
-tests/cases/floorplans.toml. Both checks pass on them. No characteriser,
-hardening deck, template check, bench or block exists yet.
+tests/cases/floorplans.toml. Both checks pass on them. The three cells are
+characterised at both corners, and logic, liberty, arcs and rebuilt pass on
+their Liberty files and Verilog models. No hardening deck, template check,
+bench or block exists yet.
 
 R1. Ringed PMOS pair in the VDD band
 ====================================
@@ -316,12 +318,13 @@ R11. Transient step of the characteriser
      - The characteriser's transient runs use a largest step of 5 ps, which
        stays within the 5 % or 2 ps that signoff arcs allows.
    * - Status
-     - Not built yet, because there is no characteriser.
+     - Built. char/char.tcl runs every transient with a largest step of 5 ps.
    * - Covered by
-     - Not built yet. signoff arcs is held under mostrand:arcs, and the
-       characteriser and the Liberty files it writes under mostrand:liberty.
-       The characterisation time is to be recorded in doc/budget.rst when the
-       characteriser lands.
+     - signoff arcs, which passes on tap, fill and inv_x1 at both corners.
+       In the clean-clone CI run at 9d01a75 its largest difference was
+       2.7 ps on a slow-corner slew of 583 ps (0.5 %), against its 5 % or
+       2 ps. The characterisation time of these cells and its projection
+       for twelve cells are in doc/budget.rst.
 
 R12. ThickGateOx across abutments
 =================================
