@@ -340,6 +340,20 @@ proc char::supplies_and_cell {cell ports corner} {
     return $lines
 }
 
+# the whole input ramp, whose 20 to 80 % time is the slew
+proc char::ramp {slew} {
+    variable slew_lower
+    variable slew_upper
+    return [expr {$slew / (($slew_upper - $slew_lower) / 100.0)}]
+}
+
+# from the start of the edge to the end of the run
+proc char::window {slew} {
+    variable settle_limits
+    variable slew_limit
+    return [expr {[ramp $slew] + $settle_limits * $slew_limit}]
+}
+
 proc char::si {value scale} {
     return [format %.6g [expr {$value * $scale}]]
 }
@@ -352,18 +366,16 @@ proc char::arc_deck {cell description ports corner netlist arc side edge slew lo
     variable slew_upper
     variable edge_start
     variable largest_step
-    variable settle_limits
-    variable slew_limit
     set input [dict get $arc from]
     set output [dict get $arc to]
     set input_level [supply_level $corner [dict get $description pins $input supply]]
     set output_level [supply_level $corner [dict get $description pins $output supply]]
     set out_edge [output_edge [dict get $arc sense] $edge]
 
-    set ramp [expr {$slew / (($slew_upper - $slew_lower) / 100.0)}]
-    set stop [expr {$edge_start + $ramp + $settle_limits * $slew_limit}]
-    set from [expr {$edge == "rise" ? 0 : $input_level}]
-    set to [expr {$edge == "rise" ? $input_level : 0}]
+    set ramp [ramp $slew]
+    set stop [expr {$edge_start + [window $slew]}]
+    set from [expr {$edge eq "rise" ? 0 : $input_level}]
+    set to [expr {$edge eq "rise" ? $input_level : 0}]
 
     set lines [header "$cell $input $edge to $output, slew $slew ns, [dict get $corner name]" $corner $netlist]
     lappend lines {*}[supplies_and_cell $cell $ports $corner]
@@ -667,10 +679,6 @@ proc char::characterise {cells build} {
     variable slews
     variable slew_limit
     variable sizing_loads
-    variable edge_start
-    variable settle_limits
-    variable slew_upper
-    variable slew_lower
     variable capacitance_slew
     variable capacitance_load
     variable supplies
@@ -777,8 +785,7 @@ proc char::characterise {cells build} {
                         set energies {}
                         set row 0
                         foreach slew $slews {
-                            set ramp [expr {$slew / (($slew_upper - $slew_lower) / 100.0)}]
-                            set window [expr {($ramp + $settle_limits * $slew_limit) * 1e-9}]
+                            set window [expr {[window $slew] * 1e-9}]
                             set points [run_results $logs [job_name $cell $name $input $output [side_name $side] $edge $slew] \
                                 load [lmap load $loads {si $load 1e-12}] [arc_measures]]
                             lappend delays [lmap values $points {expr {[dict get $values delay] * 1e9}}]
