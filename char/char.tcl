@@ -650,6 +650,25 @@ proc char::greatest {tables} {
     return $result
 }
 
+# The greatest capacitance of each input and edge over its arcs and side
+# states, from a dict of input to a list of edge and value pairs.
+proc char::pin_capacitance {measured} {
+    set pins {}
+    dict for {input entries} $measured {
+        foreach edge {rise fall} {
+            set values [lmap {which value} $entries {
+                if {$which ne $edge} continue
+                set value
+            }]
+            if {[llength $values] == 0} {
+                error "input $input has no $edge capacitance"
+            }
+            dict set pins $input $edge [tcl::mathfunc::max {*}$values]
+        }
+    }
+    return $pins
+}
+
 # Internal energy of one point in pJ: the charge that each supply gave,
 # less its leakage over the window, times its voltage, less the energy
 # that a rising output puts into the load.
@@ -743,7 +762,7 @@ proc char::characterise {cells build} {
                         [lmap load $sizing_loads {si $load 1e-12}] [arc_measures]]
                     lappend worst [lmap values $points {expr {[dict get $values transition] * 1e9}}]
                 }
-                set transitions [lmap rise [lindex $worst 0] fall [lindex $worst 1] {expr {max($rise, $fall)}}]
+                set transitions [lindex [greatest [lmap edge $worst {list $edge}]] 0]
                 set largest [largest_load $sizing_loads $transitions $slew_limit]
                 dict set result loads $output [load_grid $largest]
             }
@@ -813,13 +832,7 @@ proc char::characterise {cells build} {
                 lappend measured $arc_result
             }
             dict set result arcs $measured
-            set pins {}
-            foreach {input entries} $capacitance {
-                set rise [tcl::mathfunc::max {*}[lmap {edge value} $entries {expr {$edge eq "rise" ? $value : 0}}]]
-                set fall [tcl::mathfunc::max {*}[lmap {edge value} $entries {expr {$edge eq "fall" ? $value : 0}}]]
-                dict set pins $input [dict create rise $rise fall $fall]
-            }
-            dict set result capacitance $pins
+            dict set result capacitance [pin_capacitance $capacitance]
             write_file [file join $build char $name $cell.dict] [format_result $result]
         }
     }

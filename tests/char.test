@@ -311,6 +311,26 @@ test char-5.7 {every committed transition lies within the slew limit} -body {
     set past
 } -result {}
 
+test char-5.8 {the greatest of two tables is taken entry by entry, in either order} -body {
+    set first {{1 4} {5 2}}
+    set second {{3 2} {1 6}}
+    list [char::greatest [list $first $second]] [char::greatest [list $second $first]]
+} -result {{{3 4} {5 6}} {{3 4} {5 6}}}
+
+test char-5.9 {an input takes its greatest capacitance over its arcs, in either order} -body {
+    list [char::pin_capacitance {A {rise 0.004 fall 0.003 rise 0.005 fall 0.002}}] \
+        [char::pin_capacitance {A {rise 0.005 fall 0.002 rise 0.004 fall 0.003}}]
+} -result {{A {rise 0.005 fall 0.003}} {A {rise 0.005 fall 0.003}}}
+
+test char-5.10 {an input without a falling edge fails} -body {
+    catch {char::pin_capacitance {A {rise 0.004}}} message
+    set message
+} -result {input A has no fall capacitance}
+
+test char-5.11 {a cell that drives just 20 fF within the limit is kept} -body {
+    char::load_grid 0.02
+} -result {0.001 0.005 0.00794 0.0126 0.02}
+
 # Liberty writer
 
 test char-6.1 {a level shifter gets its attributes} -body {
