@@ -559,6 +559,7 @@ namespace eval char::pool {
     variable queue {}
     variable logs {}
     variable running 0
+    variable failure ""
 }
 
 # Runs each deck in the folder of a worker, as many workers as cores, and
@@ -571,6 +572,7 @@ proc char::run_pool {folder jobs {workers 0}} {
     set pool::queue $jobs
     set pool::logs {}
     set pool::running 0
+    set pool::failure ""
     set ::env(PDK) ihp-sg13g2
     for {set worker 0} {$worker < $workers} {incr worker} {
         set place [file join $folder worker_$worker]
@@ -580,6 +582,9 @@ proc char::run_pool {folder jobs {workers 0}} {
     }
     while {$pool::running > 0} {
         vwait char::pool::running
+    }
+    if {$pool::failure ne ""} {
+        error "a run could not start: $pool::failure"
     }
     return $pool::logs
 }
@@ -615,7 +620,13 @@ proc char::pool::read {channel place name text} {
     }
     char::write_file [file join $place $name.log] $text
     dict set logs $name [list $status $text]
-    next $place
+
+    # A run that cannot start stops the pool here, because an error in an
+    # event handler would leave run_pool waiting for ever.
+    if {[catch {next $place} message]} {
+        variable failure $message
+        variable queue {}
+    }
     incr running -1
 }
 

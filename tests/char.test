@@ -517,5 +517,11 @@ test char-9.1 {a deck that ngspice cannot read fails and names its run} -body {
     set message
 } -match glob -result {run broken: ngspice ended with status *}
 
+test char-9.2 {a run that cannot start after another has ended stops the pool with an error} -body {
+    set deck "empty deck\n.end\n"
+    catch {char::run_pool [file join $char_cases::output stuck] [list first $deck first.sp/second $deck] 1} message
+    set message
+} -match glob -result {a run could not start: *}
+
 file delete -force $char_cases::output
 cleanupTests
