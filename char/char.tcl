@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. cells template.tcl]
+
 namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable limits [file join $root signoff mostrand.limits.toml]
@@ -305,18 +307,6 @@ proc char::output_edge {sense edge} {
 }
 
 # decks
-
-proc char::subckt_ports {path cell} {
-    set text [regsub -all {\n\+} [read_file $path] " "]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line - name ports]} {
-            if {$name eq $cell} {
-                return [regexp -all -inline {\S+} $ports]
-            }
-        }
-    }
-    error "$path has no .subckt $cell"
-}
 
 proc char::header {title corner netlist} {
     variable kit
@@ -729,7 +719,7 @@ proc char::characterise {cells build} {
         if {![file readable $netlist]} {
             error "no extracted netlist $netlist; run make extract"
         }
-        set ports [subckt_ports $netlist $cell]
+        set ports [template::subckt_ports $netlist $cell]
         set expected [concat [dict keys [dict get $description pins]] $supplies]
         if {[lsort $ports] ne [lsort $expected]} {
             error "$cell: the extracted ports ($ports) are not the described ones ($expected)"

@@ -189,15 +189,13 @@ proc liberty::cell {name description result area ranges} {
 
 # Writes the library of one corner from the characterisation results in
 # build/char/CORNER, with areas from the rebuilt LEF.
-proc liberty::write {cells corner build {descriptions ""} {areas ""}} {
+proc liberty::write {cells corner build {descriptions ""}} {
     variable text ""
     variable depth 0
     if {$descriptions eq ""} {
         set descriptions [char::load_cells]
     }
-    if {$areas eq ""} {
-        set areas [areas [file join $build lef mostrand.lef]]
-    }
+    set areas [areas [file join $build lef mostrand.lef]]
     set ranges $char::ranges
     set name [char::library_name $corner]
     set corner_name [dict get $corner name]

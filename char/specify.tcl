@@ -84,9 +84,10 @@ proc specify::statements {tokens position {nested 0}} {
 }
 
 proc specify::read_liberty {path} {
-    lassign [statements [tokens [char::read_file $path]] 0] statements position
+    set tokens [tokens [char::read_file $path]]
+    lassign [statements $tokens 0] statements position
     set library [lindex $statements 0]
-    if {$position != [llength [tokens [char::read_file $path]]] || [llength $statements] != 1 || [lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
+    if {$position != [llength $tokens] || [llength $statements] != 1 || [lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
         error "$path holds no single library group"
     }
     return $library
@@ -152,7 +153,7 @@ proc specify::table {library table} {
     return [list $slews $loads $rows]
 }
 
-# the interval of an index that holds a value, as two positions
+# the position of the interval of an index that holds a value
 proc specify::bracket {index value what} {
     if {$value < [lindex $index 0] || $value > [lindex $index end]} {
         error "$what $value lies outside the table's index ([lindex $index 0] to [lindex $index end])"

@@ -496,7 +496,7 @@ test char-8.2 {at its max_capacitance, inv_x1 at the slow corner comes within 80
     set arc [lindex [char::arcs $description] 0]
     set jobs {}
     foreach edge {rise fall} {
-        lappend jobs $edge [char::arc_deck inv_x1 $description [char::subckt_ports $netlist inv_x1] \
+        lappend jobs $edge [char::arc_deck inv_x1 $description [template::subckt_ports $netlist inv_x1] \
             $corner $netlist $arc {} $edge [lindex $char::slews end] [list $load]]
     }
     set logs [char::run_pool [file join $char_cases::output second] $jobs 2]
