@@ -133,3 +133,24 @@ proc devices::row_of_contacts {x1 x2 y} {
     }
     return $centres
 }
+
+# Via1 with Metal1 and Metal2 pads that stretch along the given direction,
+# where the kit asks for the larger end enclosure (V1.c1). Magic writes one
+# 0.19 um cut (V1.a) for a via area of the generators' via_size.
+proc devices::via1 {x y {direction vertical}} {
+    set area [expr {[dict get $sg13g2::ruleset via_size] / 2.0}]
+    set cut 0.095
+    set side [+ $cut 0.01]
+    set end [+ $cut [dict get $sg13g2::ruleset metal_surround]]
+    box values [- $x $area]um [- $y $area]um [+ $x $area]um [+ $y $area]um
+    paint via1
+    if {$direction eq "vertical"} {
+        lassign [list $side $end] dx dy
+    } else {
+        lassign [list $end $side] dx dy
+    }
+    box values [- $x $dx]um [- $y $dy]um [+ $x $dx]um [+ $y $dy]um
+    paint metal1
+    box values [- $x $end]um [- $y $end]um [+ $x $end]um [+ $y $end]um
+    paint metal2
+}

@@ -169,11 +169,12 @@ proc template::vdd_edge_tap {{x1 ""} {x2 ""}} {
         [edge_contacts $x1 $x2 $row_height]
 }
 
-proc template::vss_edge_tap {} {
+proc template::vss_edge_tap {{x1 0} {x2 ""}} {
     variable width
     variable edge_tap
+    if {$x2 eq ""} { set x2 $width }
     set half [expr {$edge_tap / 2.0}]
-    devices::ptap 0 -$half $width $half [edge_contacts 0 $width 0]
+    devices::ptap $x1 -$half $x2 $half [edge_contacts $x1 $x2 0]
 }
 
 # A guard ring of ntap1 in the band, from x1 to x2 and from y up to the VDD
@@ -197,6 +198,31 @@ proc template::ring {x1 x2 y} {
         devices::ntap $xa $y $xb $top [devices::contacts_along $xa $y $xb [- $top $edge_tap]]
         set middle [expr {$side + $edge_tap / 2.0}]
         rect metal1 [- $middle 0.08] [+ $y 0.02] [+ $middle 0.08] $row_height
+    }
+}
+
+# A guard ring of ptap1 in the NMOS zone, from x1 to x2 and from the VSS
+# edge up to its top segment at y, whose bottom segment is a VSS edge tap.
+# It mirrors the ntap1 ring, so signals leave it over the top segment. The
+# top segment keeps the same distance from the band as the ntap1 ring's
+# bottom segment keeps inside it (NW.f1 and NW.e1 are both 0.62 um).
+proc template::vss_ring {x1 x2 y} {
+    variable edge_tap
+    variable band_bottom
+    variable ring_to_band
+    set top [+ $y $edge_tap]
+    if {$top > $band_bottom - $ring_to_band + 1e-6} {
+        error "ring top at y = $top lies within $ring_to_band um of the band"
+    }
+    set half [expr {$edge_tap / 2.0}]
+    vss_edge_tap $x1 $x2
+    devices::ptap $x1 $y $x2 $top {}
+    foreach side [list $x1 [- $x2 $edge_tap]] {
+        set xa $side
+        set xb [+ $side $edge_tap]
+        devices::ptap $xa $half $xb $top [devices::contacts_along $xa [+ $half $edge_tap] $xb $top]
+        set middle [expr {$side + $edge_tap / 2.0}]
+        rect metal1 [- $middle 0.08] 0 [+ $middle 0.08] [- $top 0.02]
     }
 }
 

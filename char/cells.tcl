@@ -13,3 +13,9 @@ cell inv_x1 {
     input A VDD
     output Y VDD {!A}
 }
+
+cell lsup_x1 {
+    input A VDDL
+    output Y VDD {A}
+    level_shifter LH
+}

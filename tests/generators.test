@@ -141,5 +141,14 @@ test generators-8.2 {a ring at y = 4.86 is drawn} -body {
     generator_cases::build guard_ring_limit
 } -result {0 {} guard_ring_limit.gds}
 
+# the keeper's ring of ptap1 to the band's lower edge
+test generators-8.3 {a VSS ring whose top reaches 3.625 um is refused} -body {
+    generator_cases::build guard_vss_ring_high
+} -result {1 {mag: guard_vss_ring_high: ring top at y = 3.625 lies within 0.62 um of the band} {}}
+
+test generators-8.4 {a VSS ring whose top reaches 3.62 um is drawn} -body {
+    generator_cases::build guard_vss_ring_limit
+} -result {0 {} guard_vss_ring_limit.gds}
+
 file delete -force $generator_cases::output
 cleanupTests

@@ -1,0 +1,2 @@
+.SUBCKT guard_vss_ring_limit VDD VDDL VSS
+.ENDS
