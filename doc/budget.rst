@@ -10,40 +10,39 @@ script prints each stage's wall time at its end.
 Measured stages
 ---------------
 
-The two-core run was made on 2026-12-20 at commit 9d01a75 on an eight-core
+The two-core run was made on 2026-12-21 at commit 4f28f34 on an eight-core
 machine, restricted to cores 0 and 1 with ``taskset -c 0,1`` so that
-``nproc`` gave 2 and every stage ran with two jobs. The eight-core column is
-the run at b9f006e, before the characteriser, and is kept for the stages that
-it ran.
+``nproc`` gave 2 and every stage ran with two jobs. The earlier two-core run
+at 9d01a75, with three cells and no bench, is kept beside it for
+comparison.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 30 14 14 14 28
 
    * - Stage
      - Budget on 2 cores
-     - Measured, 2 cores
-     - Measured, 8 cores
-     - What ran
+     - 2 cores at 4f28f34
+     - 2 cores at 9d01a75
+     - What ran at 4f28f34
    * - Installs and ``make test``
      - 5 min
+     - 81 s
      - 69 s
-     - 19 s
-     - apt installs, the extraction that the tests read, and 224 tcltest
-       cases in eight files, run as many files at a time as there are cores.
-       The floorplan run of signoff's drc and abutment and the Magic runs of
-       the guard, source and view cases take most
+     - apt installs (5 s), the extraction that the tests read, and 262
+       tcltest cases in nine files, run as many files at a time as there
+       are cores
    * - Cells, LEF, extraction
      - 3 min
+     - 3 s
      - 2 s
-     - 2 s
-     - ``make mag lef extract`` for tap, fill and inv_x1
+     - ``make mag lef extract`` for tap, fill, inv_x1 and lsup_x1
    * - Characterisation, two corners
      - 10 min
+     - 68 s
      - 16 s
-     - not run
-     - ``make lib verilog`` for tap, fill and inv_x1. The characteriser's 30
-       ngspice runs took 13.5 s
+     - ``make lib verilog`` for the four cells. The characteriser's 56
+       ngspice runs took 64.7 s, of which lsup_x1's 26 took most
    * - Block place and route, GDS
      - 5 min
      - not run
@@ -51,17 +50,25 @@ it ran.
      - no block yet
    * - ``signoff run`` with benches and faults
      - 30 min
+     - 54 s
      - 39 s
-     - 10 s
-     - drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and
-       rebuilt on three cells, with no bench and no fault yet
+     - drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock,
+       rebuilt and spec on four cells, with the benches hold_lsup_x1 and
+       cold_lsup_x1 and the fault lsup_feedback_cut
    * - CI in all
      - 53 min planned, 60 min limit
+     - 206 s
      - 126 s
-     - 32 s
      -
 
-The figures cover only what exists today. The block, the benches and the
+The benches add little. signoff runs each ``no_corners`` bench once at each
+of its two corners, with the same figures, so each bench runs twice. A
+separate ``signoff run signoff/mostrand.toml --only spec`` under the same
+``taskset`` took 8.3 s, and hold_lsup_x1 and cold_lsup_x1 took 4.6 s and
+4.1 s each on one core when run alone. The fault lsup_feedback_cut took 5 s,
+because it redraws one cell and runs lvs on it.
+
+The figures cover only what exists today. The block, most benches and most
 faults are still to come, so the measured total says nothing yet about the
 stages that the plan expects to take most of the hour. Each issue that adds a
 stage records its time here.
@@ -70,15 +77,13 @@ Characterisation of twelve cells
 --------------------------------
 
 A cell needs one leakage run and two sizing runs per corner, and ten arc runs
-(two edges by five slews) for each arc and side state. A separate run of
-the characteriser on tap, fill and inv_x1 at 9d01a75, under the same
-``taskset``, took 27.7 s of processor time for its 30 runs, so an inv_x1 run
-takes about 1.0 s.
-The other cells are not drawn, so their run time is estimated from a
-schematic probe. A run of a ten-device up-shifter with the keeper pair, at the
-same step, loads and length, took 2.6 times as long as the same run of a
-schematic inverter (2.64 s against 1.01 s). The projection below takes that
-factor for every shifter and gated cell and 1.5 for buf_x2.
+(two edges by five slews) for each arc and side state. Two separate runs of
+the characteriser at 4f28f34 under the same ``taskset`` took 20.7 s of
+processor time for inv_x1's 26 runs and 76.8 s for lsup_x1's 26, so an
+inv_x1 run takes 0.80 s and an lsup_x1 run 2.95 s, 3.7 times as long. The
+schematic probe of the previous projection had put that factor at 2.6. The
+projection below takes lsup_x1's run time for every shifter and gated cell,
+and 1.5 times inv_x1's for buf_x2.
 
 .. list-table::
    :header-rows: 1
@@ -90,19 +95,19 @@ factor for every shifter and gated cell and 1.5 for buf_x2.
    * - inv_x1, inv_x4
      - 1
      - 52
-     - 52 s
+     - 42 s
    * - buf_x2
      - 1
      - 26
-     - 39 s
+     - 31 s
    * - lsup_x1, lsdn_x1, lsup_x4
      - 1
      - 78
-     - 203 s
+     - 230 s
    * - isolo_x1, isohi_x1, lsupen_x1
      - 2
      - 138
-     - 359 s
+     - 407 s
    * - tap, fill, tie
      - 0
      - 6
@@ -110,8 +115,8 @@ factor for every shifter and gated cell and 1.5 for buf_x2.
    * - All twelve
      -
      - 300
-     - 654 s
+     - 711 s
 
-On two cores that is about 5.5 minutes, against the 10 minutes budgeted. The
-estimate holds only as far as the factor of 2.6 does for the extracted cells,
-which carry their wiring capacitance as well.
+On two cores that is about 6 minutes, against the 10 minutes budgeted. The
+estimate holds as far as lsup_x1's run time does for the other shifters and
+gated cells, which are not drawn yet.

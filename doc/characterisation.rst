@@ -178,7 +178,9 @@ so the delays are table entries and lie within the tables. The models carry
 Results
 =======
 
-The figures below are read from the libraries committed in 5a79428.
+The figures below are read from the libraries committed in 5a79428 for
+inv_x1 and in 0527ed4 for lsup_x1. lsup_x1's input swings to VDDL, so its
+delays run from 50 % of VDDL at A to 50 % of VDD at Y.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +203,34 @@ The figures below are read from the libraries committed in 5a79428.
    * - leakage, A low and A high
      - 0.32 pW and 0.47 pW
      - 21.7 pW and 67.8 pW
+
+.. list-table::
+   :header-rows: 1
+
+   * - lsup_x1
+     - typ
+     - slow
+   * - A capacitance
+     - 14.4 fF
+     - 13.6 fF
+   * - delay A to Y rising at 20 ps and 5 fF
+     - 207.5 ps
+     - 460.9 ps
+   * - delay A to Y falling at 20 ps and 5 fF
+     - 514.3 ps
+     - 938.2 ps
+   * - ``max_capacitance``
+     - 120 fF
+     - 78 fF
+   * - leakage, A low and A high
+     - 27.1 pW and 44.2 pW
+     - 323 pW and 540 pW
+
+lsup_x1 falls more slowly than it rises. A rising edge pulls q_n down
+through the 5.2 um pull-down on A, and Y follows at once. A falling edge
+must first pass the thin input inverter, pull q down, and then let the
+0.5 um PMOS of the pair charge q_n against the keeper before Y falls. A's
+capacitance is mostly the gate of the pull-down on A.
 
 Checks
 ======

@@ -3,10 +3,11 @@ Design review findings
 ======================
 
 This document is the project's record of the findings of the plan's design
-review, R1 to R12, and of the findings S1 to S5, which came from a second
-reading of the architecture plan and from probes on the landed template. Each
-finding has a short section that gives the failing case, the severity, the
-fix, the status and the test or run that covers it.
+review, R1 to R12, and of the findings S1 to S5, S7, S9 and S10, which came
+from a second reading of the architecture plan, from probes on the landed
+template and from the review of the changed plan. Each finding has a short
+section that gives the failing case, the severity, the fix, the status and
+the test or run that covers it.
 
 A finding is covered when ``make test`` or ``signoff run
 signoff/mostrand.toml`` holds a test or a check that fails on its failing case.
@@ -20,15 +21,15 @@ removes the key from signoff/pending in the same change.
 State of the library
 ====================
 
-Only tap, fill and inv_x1 are drawn. They pass drc, abutment, lvs, pex, lef and
-original in ``signoff run signoff/mostrand.toml``, and their macros say
-SYMMETRY X Y. Device floorplans of lsup_x1
-and lsdn_x1 are drawn as test cases under tests/cases/ to confirm the 16-track
-row, and ``make floorplans`` runs signoff's drc and abutment on them through
-tests/cases/floorplans.toml. Both checks pass on them. The three cells are
-characterised at both corners, and logic, liberty, arcs and rebuilt pass on
-their Liberty files and Verilog models. No hardening deck, template check,
-bench or block exists yet.
+tap, fill, inv_x1 and lsup_x1 are drawn. They pass drc, abutment, lvs, pex,
+lef and original in ``signoff run signoff/mostrand.toml``, and their macros
+say SYMMETRY X Y. A device floorplan of lsdn_x1 is drawn as a test case under
+tests/cases/ to confirm the 16-track row, and ``make floorplans`` runs
+signoff's drc and abutment on it and on the lsup_x1 floorplan through
+tests/cases/floorplans.toml. The four cells are characterised at both
+corners, and logic, liberty, arcs and rebuilt pass on their Liberty files and
+Verilog models. lsup_x1 has its hold and cold benches (doc/benches.rst) and
+its feedback fault. No hardening deck, template check or block exists yet.
 
 R1. Ringed PMOS pair in the VDD band
 ====================================
@@ -49,14 +50,12 @@ R1. Ringed PMOS pair in the VDD band
        the VDD edge inside the edge strip, which holds only VDD ntap
        diffusion. A finger inside a ring is at most 0.53 um wide.
    * - Status
-     - Partly covered. The row height and the VDD edge strip are built into
-       the template and drawn in tap, fill and inv_x1. The ringed pair exists
-       only in the lsup_x1 floorplan.
+     - Covered. lsup_x1 holds its cross-coupled PMOS pair as two 0.50 um
+       fingers in a closed ntap1 ring whose top segment is the VDD edge tap.
    * - Covered by
-     - ``signoff run signoff/mostrand.toml --only drc,abutment`` on tap, fill
-       and inv_x1, and ``make floorplans`` on the lsup_x1 floorplan. The drawn
-       lsup_x1 with its ring is not built yet, so drc and abutment on it in
-       the library's own run are held under plan:cell:lsup_x1.
+     - ``signoff run signoff/mostrand.toml`` at 4f28f34, whose drc and
+       abutment passed on lsup_x1 with its ring beside tap, fill and inv_x1
+       in every flip, and ``make floorplans`` on the lsup_x1 floorplan.
 
 R2. Well of lsdn_x1's thick-oxide PMOS
 ======================================
@@ -405,13 +404,15 @@ S1. Up-shifter pull-downs at the cold contention corner
        floorplan's 2.0 um pull-downs keep a margin of 1.4 hot and 1.1 at the
        cold sf point.
    * - Status
-     - Not built yet, because no up-shifter is drawn. The probe is not a
-       bench and gates nothing.
+     - Covered for lsup_x1. Its pull-downs are 5.2 um each, sized with the
+       keeper pair in place, and it switches fully both ways at both cold
+       points. lsupen_x1 and lsup_x4 are not drawn yet.
    * - Covered by
-     - Not built yet. The switching test is held under
-       plan:bench:cold_contention. The locked limits name only the typ and
-       slow corners, so these points are run by the project's own bench and
-       not by signoff spec.
+     - The spec row cold_lsup_x1, judged by signoff on the bench
+       cold_lsup_x1 (benches/cold.tcl) on the extracted lsup_x1, at VDD
+       3.6 V and VDDL 1.08 V. The benches of lsupen_x1 and lsup_x4 are held
+       under plan:bench:cold_contention. The probe below came before the
+       keeper pair and S9 and is kept as the record of S1's case.
 
 .. list-table:: Least pull-down width in the cold-contention probe
    :header-rows: 1
@@ -639,3 +640,85 @@ list of the repair issue, the second was added in the same run.
      - none in that run. build-2.5, which makes the GDS path a folder so
        that Magic cannot write it, was added after it and fails on this
        mutation
+
+S7. Up-shifter current with VDDL off for long
+=============================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The kit's LevelUp, extracted, with VDDL and its input at 0 V and its
+       latch seeded with the output high, lets its low latch node drift to
+       0.67 V (typical) or 0.97 V (slow) at DC, and VDD then draws 5.9 uA or
+       32 uA. A 1 us transient shows nothing, because the drift takes
+       milliseconds. A plain shifter sized for speed held at ss but lost its
+       state at sf, 125 C, with 51 uA.
+   * - Severity
+     - High.
+   * - Fix
+     - Every up-shifter holds its low latch node with a keeper pair of thick
+       NMOS, each gated by the other latch node. The hold bench seeds a DC
+       operating point in each latch state at tt, ss, sf, fs and ff, 125 C,
+       VDD 3.0 V and 3.6 V.
+   * - Status
+     - Covered for lsup_x1. It held both states at all 20 points with at
+       most 1.465 nA from VDD (ff, VDD 3.6 V, q high). The stretch row of
+       1 nA is missed and stands in signoff/pending.
+   * - Covered by
+     - The spec rows hold_lsup_x1 and hold_idd_lsup_x1, judged by signoff on
+       the bench hold_lsup_x1 (benches/hold.tcl) at 4f28f34. bench-5.1
+       compares one of its currents with the sum of the off currents on the
+       leakage path. The supply-order bench, which also takes this current
+       from a DC operating point, is held under plan:bench:supply_order.
+
+S9. VDD at the cold contention points
+=====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The cold points ran at VDD 3.3 V, but the PMOS of the pair gains
+       drive up to VDD 3.6 V while the pull-down, gated by VDDL, does not.
+   * - Severity
+     - Medium.
+   * - Fix
+     - The cold bench runs at VDD 3.6 V and VDDL 1.08 V, and the hold bench
+       at VDD 3.0 V and 3.6 V.
+   * - Status
+     - Covered for lsup_x1. The schematic probe
+       ``tests/cases/cold_contention/keeper_sf_m40c_3p6v.sp`` of lsup_x1's
+       circuit, keeper pair included, switched at sf, -40 C, VDD 3.6 V with
+       3.6 um pull-downs and not with 3.2 um, and its ss twin switched from
+       2.8 um. The drawn 5.2 um keep a margin of 1.44 at the sf point. Both
+       decks were run once with ``PDK=ihp-sg13g2 ngspice -b DECK.sp``
+       beside the kit's ``.spiceinit``.
+   * - Covered by
+     - The spec rows cold_lsup_x1, hold_lsup_x1 and hold_idd_lsup_x1 on the
+       benches cold_lsup_x1 and hold_lsup_x1.
+
+S10. Cold and hold points as corners
+====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - Extra [[corner]] entries for the cold and hold points would run every
+       locked row and the Liberty re-simulation there too, which the CI
+       budget cannot hold.
+   * - Severity
+     - Low.
+   * - Fix
+     - The hold and cold benches set their own process, temperature and
+       supplies, and signoff/mostrand.toml gives them ``no_corners`` with
+       that reason.
+   * - Status
+     - Covered. signoff still runs each such bench once at each of the two
+       corners, with the same figures, which costs one extra run of each.
+   * - Covered by
+     - doc/budget.rst, which gives the benches' time in CI.

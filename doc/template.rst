@@ -133,9 +133,14 @@ The tap cell is 1.92 um (four sites) wide. It carries a VSS edge tap and a VDD
 edge tap, which tie the substrate to VSS and the band to VDD, and it is the
 end cap of every row. The width is the least that holds a VDD edge tap with
 one contact at 0.96 um inside the 0.62 um insets. No other cell carries a VDD
-or VSS tap except the guard ring of a cross-coupled PMOS pair, whose top
-segment is the cell's VDD edge tap. The ring's lower segment lies at least
-0.62 um (NW.e1) above the band's lower edge.
+or VSS tap except the guard rings of its cross-coupled pairs. The ntap1 ring
+of a PMOS pair (``template::ring``) has the cell's VDD edge tap as its top
+segment, and its lower segment lies at least 0.62 um (NW.e1) above the band's
+lower edge. The ptap1 ring of an NMOS pair (``template::vss_ring``) mirrors
+it in the NMOS zone. Its bottom segment is a VSS edge tap across the ring's
+width, and its top segment ends at least 0.62 um (NW.f1) below the band's
+lower edge, so it reaches 3.62 um at most. Signals leave either ring over the
+segment that faces the other, where the ring carries no Metal1.
 
 ThickGateOx
 -----------

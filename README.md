@@ -21,7 +21,7 @@ Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device g
 | lsupen_x1 | `Y = A & EN`, level shifter up with enable | VDDL for A, VDD for EN | VDD |
 | lsup_x4 | `Y = A`, level shifter up for the serial lane | VDDL | VDD |
 
-Only tap, fill and inv_x1 are drawn and characterised so far. The other cells stand in signoff/pending until they land.
+tap, fill, inv_x1 and lsup_x1 are drawn and characterised so far. The other cells stand in signoff/pending until they land.
 
 ## Building and signing off
 
@@ -45,7 +45,11 @@ make test
 
 signoff reads the GDS in build/gds/ and never the .mag. ThickGateOx over the whole cell is added to the GDS after Magic writes it (cells/oxide.py), so a layout taken from the .mag has gaps in ThickGateOx. doc/template.rst gives the reason.
 
+lsup_x1 holds its state with VDDL off. Its thick-oxide PMOS pair restores the high latch node and a keeper pair of thick-oxide NMOS holds the low one, each pair in a closed guard ring, so the cell keeps Y while the 1.2 V core is powered down and draws at most 1.5 nA from VDD at 125 C (doc/benches.rst). Its A pin swings to VDDL and its Y pin to VDD.
+
 The Liberty files in lib/ are characterised on the extracted netlists at the two corners of the specification, typical (tt, 3.3 V, 1.2 V, 25 C) and slow (ss, 3.0 V, 1.08 V, 125 C). doc/characterisation.rst gives their thresholds, grid and definitions.
+
+The benches hold_lsup_x1 and cold_lsup_x1 (benches/) run inside `signoff run` on the extracted lsup_x1. The first holds it with VDDL off at five process corners, the second switches it at the cold contention points. doc/benches.rst describes them and gives their figures.
 
 A cell's build stops, naming the cell, on any error that Magic prints while it draws or writes the cell, and no GDS is left behind.
 
@@ -59,7 +63,7 @@ A new cell needs these files and entries.
 | `cells/CELL/CELL.cdl` | the schematic, written by hand. Its `.subckt` line gives the port order of the layout |
 | `cells/CELL/CELL.v` | the Verilog model of the cell's function, with `` `timescale 1ns / 1ps `` and `` `celldefine ``. Its specify block is generated |
 | `char/cells.tcl` | the cell's pins, their supplies, its output functions and its level-shifter or isolation role |
-| signoff/mostrand.toml | the cell's name in the `cells` list of `[library]` |
+| signoff/mostrand.toml | the cell's name in the `cells` list of `[library]`, and a `[[cell]]` entry with `levels` for a pin that swings to VDDL |
 | lef/, lib/, `cells/CELL/CELL.v` | the rebuilt LEF, Liberty and specify block, copied in by `make update` |
 | signoff/pending | a row for each check, bench or specification row of the cell that is not met yet, and the cell's `plan:cell` row removed |
 
@@ -82,7 +86,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | cells/ | the row template, the device calls, the batch scripts, and one folder per cell with its .tcl, .cdl and .v |
 | char/ | the characteriser, the Liberty writer and the specify generator |
+| benches/ | the bench scripts that `signoff run` calls |
 | lef/, lib/ | the committed LEF and Liberty, compared with the rebuilt ones on every sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the reference documents of the library |
-| tests/ | the project's tests, with the inputs that the project writes in tests/cases/ |
+| tests/ | the project's tests, with the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
