@@ -136,6 +136,19 @@ proc bench::greatest {entries key} {
     return $greatest
 }
 
+# 1 when every entry holds 1 under key
+proc bench::all {entries key what} {
+    if {[llength $entries] == 0} {
+        error "no $what to judge"
+    }
+    foreach entry $entries {
+        if {![dict get $entry $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc bench::figure {name value} {
     puts [format "%s = %.4g" $name $value]
 }

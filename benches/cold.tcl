@@ -152,15 +152,7 @@ proc cold::judge {waveform} {
 }
 
 proc cold::full_swing {results} {
-    if {[llength $results] == 0} {
-        error "no edge to judge"
-    }
-    foreach result $results {
-        if {![dict get $result ok]} {
-            return 0
-        }
-    }
-    return 1
+    return [bench::all $results ok edge]
 }
 
 proc cold::simulate {cell inputs processes} {

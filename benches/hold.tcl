@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval hold {
-    variable processes {tt ss sf fs ff}
+    variable processes $bench::processes
     variable temp 125
     variable supplies {3.0 3.6}
     variable states {qhigh qlow}
@@ -88,15 +88,7 @@ proc hold::worst_point {entries} {
 }
 
 proc hold::out_ok {entries} {
-    if {[llength $entries] == 0} {
-        error "no hold point to judge"
-    }
-    foreach entry $entries {
-        if {![dict get $entry out_ok]} {
-            return 0
-        }
-    }
-    return 1
+    return [bench::all $entries out_ok "hold point"]
 }
 
 proc hold::simulate {cell inputs processes supplies} {

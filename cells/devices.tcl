@@ -154,3 +154,32 @@ proc devices::via1 {x y {direction vertical}} {
     box values [- $x $end]um [- $y $end]um [+ $x $end]um [+ $y $end]um
     paint metal2
 }
+
+# a poly contact with its Metal1 stretched vertically
+proc devices::poly_contact {x y} {
+    set size [dict get $sg13g2::ruleset contact_size]
+    box values ${x}um ${y}um ${x}um ${y}um
+    sg13g2::draw_contact $size $size [dict get $sg13g2::ruleset poly_surround] \
+        [dict get $sg13g2::ruleset metal_surround] $size poly pc metal1 vert
+    units microns
+}
+
+# Metal1 along a contact column, as wide as the contact
+proc devices::column {x y1 y2} {
+    set half [expr {[dict get $sg13g2::ruleset contact_size] / 2.0}]
+    box values [- $x $half]um ${y1}um [+ $x $half]um ${y2}um
+    paint metal1
+}
+
+# Gate pads of a two-finger pair centred at x, drawn from its inner gate
+# edges out to reach between y1 and y2, each with a poly contact at pad from
+# the centre. The pads let a cross-coupled pair take its gates inside a ring.
+proc devices::pair_gates {x inner reach pad y1 y2 contact_y} {
+    foreach side {-1 1} {
+        set near [expr {$x + $side * $inner}]
+        set far [expr {$x + $side * $reach}]
+        box values [min $near $far]um ${y1}um [max $near $far]um ${y2}um
+        paint poly
+        poly_contact [expr {$x + $side * $pad}] $contact_y
+    }
+}

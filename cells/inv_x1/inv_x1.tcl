@@ -14,15 +14,13 @@ proc inv_x1 {} {
 
     # gate and input
     template::rect poly [- $x [/ $l 2]] 1.55 [+ $x [/ $l 2]] 4.89
-    box values ${x}um 3.0um ${x}um 3.0um
-    sg13g2::draw_contact 0.16 0.16 0.07 0.05 0.16 poly pc metal1 vert
-    units microns
+    devices::poly_contact $x 3.0
     template::rect metal1 0.815 2.30 1.105 3.90
     template::pin A metal1 0.815 2.30 1.105 3.90 signal input
 
     # sources to the rails
-    template::rect metal1 [- $source 0.08] 0 [+ $source 0.08] 1.55
-    template::rect metal1 [- $source 0.08] 4.89 [+ $source 0.08] 6.72
+    devices::column $source 0 1.55
+    devices::column $source 4.89 6.72
 
     # output
     template::rect metal1 1.295 0.75 1.585 6.09
