@@ -19,10 +19,6 @@ proc bench_cases::case {name} {
     return [common::read_file [file join $cases $name]]
 }
 
-proc bench_cases::fails {script} {
-    return [expr {[catch [list uplevel 1 $script]] == 1}]
-}
-
 proc bench_cases::hold_log {name {status 0}} {
     return [bench::figures [case $name] $status point {1} [hold::measures]]
 }
@@ -144,7 +140,7 @@ test bench-1.7 {a print of a vector that does not exist fails though every figur
 } -match glob -result {ngspice: Warning from checkvalid: vector xqhigh.q_n is not available*}
 
 test bench-1.8 {the log of a netlist without the latch node q_n fails} -body {
-    bench_cases::fails {bench_cases::hold_log hold_missing_node.txt}
+    common::fails {bench_cases::hold_log hold_missing_node.txt}
 } -result 1
 
 test bench-1.9 {a cold log with its marker passes, and names its run when it fails} -body {
@@ -169,7 +165,7 @@ test bench-2.2 {a header without the thick-oxide MOS line fails} -body {
 } -result {the header has no .lib line for cornerMOShv.lib, so the process sf cannot be set}
 
 test bench-2.3 {a process that the kit's MOS corners do not have fails} -body {
-    bench_cases::fails {bench::header [bench_cases::case header_typ.txt] typical 125}
+    common::fails {bench::header [bench_cases::case header_typ.txt] typical 125}
 } -result 1
 
 test bench-2.4 {a cell with other ports than the shifter's fails} -body {
@@ -233,7 +229,7 @@ test bench-3.6 {the greatest of two unequal entries is found in either order} -b
 } -result {b b}
 
 test bench-3.7 {no hold point to judge fails} -body {
-    list [bench_cases::fails {hold::out_ok {}}] [bench_cases::fails {hold::worst_point {}}]
+    list [common::fails {hold::out_ok {}}] [common::fails {hold::worst_point {}}]
 } -result {1 1}
 
 # cold decisions
@@ -269,7 +265,7 @@ test bench-4.6 {a garbled waveform, a short line and a table without names fail}
 } -result {{waveform line 3: '4.8897322Ge-10' is not a number} {waveform line 3 has 2 values, not 3} {the waveform does not begin with the names time v(a) v(y)}}
 
 test bench-4.7 {no edge to judge fails} -body {
-    bench_cases::fails {cold::full_swing {}}
+    common::fails {cold::full_swing {}}
 } -result 1
 
 # against a hand calculation

@@ -23,10 +23,6 @@ proc char_cases::parse {name {status 0} {points {1e-15 5e-15}}} {
     return [char::parse_log [log $name] $status load $points [char::arc_measures]]
 }
 
-proc char_cases::fails {script} {
-    return [expr {[catch [list uplevel 1 $script]] == 1}]
-}
-
 # a table of made-up values that grow with slew and load
 proc char_cases::rows {base} {
     set rows {}
@@ -148,7 +144,7 @@ test char-1.2 {library names follow the corner's supplies and temperature} -body
 } -result {mostrand_typ_3p30v_1p20v_25c mostrand_slow_3p00v_1p08v_125c mostrand_cold_3p60v_1p32v_m40c}
 
 test char-1.3 {a missing limits file fails} -body {
-    char_cases::fails {char::corners [file join $char_cases::cases no_such.toml]}
+    common::fails {char::corners [file join $char_cases::cases no_such.toml]}
 } -result 1
 
 test char-1.4 {an unparsed line in a corner fails} -body {
@@ -264,7 +260,7 @@ test char-4.2 {the worst leakage state is found when it comes first} -body {
 } -result {A 0}
 
 test char-4.3 {no leakage state fails} -body {
-    char_cases::fails {char::worst_leakage {}}
+    common::fails {char::worst_leakage {}}
 } -result 1
 
 # load grid
@@ -294,7 +290,7 @@ test char-5.5 {a transition 5 ps past the slew limit refuses the grid} -body {
 } -result {inv_x1: an output transition of 1.205 ns is past the slew limit of 1.2 ns, so the load grid is refused}
 
 test char-5.6 {a transition that does not grow with the load fails} -body {
-    char_cases::fails {char::largest_load {0.01 0.05 0.2} {0.1 0.3 0.3} 1.2}
+    common::fails {char::largest_load {0.01 0.05 0.2} {0.1 0.3 0.3} 1.2}
 } -result 1
 
 test char-5.7 {every committed transition lies within the slew limit} -body {
@@ -423,7 +419,7 @@ test char-6.11 {a missing result fails} -body {
     file delete -force [file join $char_cases::output missing_result]
     file mkdir [file join $char_cases::output missing_result lef]
     char::write_file [file join $char_cases::output missing_result lef mostrand.lef] "MACRO inv_x1\n  SIZE 1.920 BY 6.720 ;\nEND inv_x1\n"
-    char_cases::fails {liberty::write inv_x1 [dict get [char::corners] typ] [file join $char_cases::output missing_result]}
+    common::fails {liberty::write inv_x1 [dict get [char::corners] typ] [file join $char_cases::output missing_result]}
 } -result 1
 
 # specify
@@ -459,9 +455,9 @@ test char-7.5 {a model without a timescale of 1 ns is refused} -body {
 } -result {the model has no `timescale 1ns, so its delays would not be in ns}
 
 test char-7.6 {a Liberty file with an unclosed group, an unclosed string or no file fails} -body {
-    list [char_cases::fails {specify::read_liberty [file join $char_cases::cases unclosed.lib]}] \
-        [char_cases::fails {specify::read_liberty [file join $char_cases::cases broken_string.lib]}] \
-        [char_cases::fails {specify::read_liberty [file join $char_cases::cases no_such.lib]}]
+    list [common::fails {specify::read_liberty [file join $char_cases::cases unclosed.lib]}] \
+        [common::fails {specify::read_liberty [file join $char_cases::cases broken_string.lib]}] \
+        [common::fails {specify::read_liberty [file join $char_cases::cases no_such.lib]}]
 } -result {1 1 1}
 
 test char-7.7 {each committed specify delay is the typical table's entry at 20 ps and 5 fF} -body {

@@ -41,3 +41,8 @@ proc common::build_cell {tree cell folder} {
     return [run $tree env CELL=$cell CELL_DIR=$folder BUILD_DIR=$tree \
         magic -dnull -noconsole -rcfile [magicrc] [file join $root cells build.tcl]]
 }
+
+# 1 when the script raises an error in the caller's frame
+proc common::fails {script} {
+    return [expr {[catch [list uplevel 1 $script]] == 1}]
+}
