@@ -105,8 +105,10 @@ proc collect {channel file} {
     }
 }
 
-if {$files ne ""} {
-    start_next
+# A file that never started must show up as a problem, not as a runner
+# that waits for it, so the loop waits only while a file runs.
+start_next
+if {$running > 0} {
     vwait finished
 }
 
@@ -117,6 +119,11 @@ set skipped 0
 set failures {}
 foreach file $files {
     set name [file tail $file]
+    if {![dict exists $statuses $file]} {
+        lappend problems "$name was never run"
+        incr failed
+        continue
+    }
     set text [dict get $outputs $file]
     puts -nonewline $text
     set totals [regexp -all -inline -line \

@@ -78,6 +78,10 @@ test runner-2.4 {a skipped case fails the run} -body {
     runner_cases::run skipping {sample.test skipping.test} 3
 } -result {1 {3 passed, 0 failed} {{problem: 1 tests were skipped}}}
 
+test runner-2.5 {a file whose totals count a failure that it does not name fails the run} -body {
+    runner_cases::run unnamed {sample.test unnamed_failure.test} 3
+} -result {1 {3 passed, 1 failed} {{problem: unnamed_failure.test counts 1 failed but names 0}}}
+
 # failures and listed misses
 test runner-3.1 {a failure that is not listed fails the run} -body {
     runner_cases::run failing {sample.test failing.test} 4
