@@ -41,12 +41,12 @@ proc bench_cases::table {points} {
 }
 
 # Y starts low, crosses the edge of the high band rise_ns after the 50 %
-# point of A's rising edge and that of the low band fall_ns after the
-# falling edge's. The two samples around each crossing lie 0.1 ns either
+# point of A's rising edge (1.05 ns) and that of the low band fall_ns after
+# the falling edge's (26.05 ns). The two samples around each crossing lie 0.1 ns either
 # side of it, and the band's edge lies halfway between their levels.
 proc bench_cases::waveform {rise_ns fall_ns} {
-    set rise [dict get [lindex [cold::edges] 0] middle]
-    set fall [dict get [lindex [cold::edges] 1] middle]
+    set rise 1.05
+    set fall 26.05
     return [table [list 0 0.0 1.0 0.0 \
         [expr {$rise + $rise_ns - 0.1}] 3.0 [expr {$rise + $rise_ns + 0.1}] 3.48 26.0 3.6 \
         [expr {$fall + $fall_ns - 0.1}] 0.6 [expr {$fall + $fall_ns + 0.1}] 0.12 51.0 0.0]]
@@ -69,6 +69,34 @@ proc bench_cases::header {} {
     set text "* typ\n.lib [file join $models cornerMOSlv.lib] mos_tt\n.lib [file join $models cornerMOShv.lib] mos_tt\n"
     append text ".temp 25\n.param vdd=3.3\n.param vddl=1.2\n"
     return $text
+}
+
+# Runs one bench as signoff would, on the extracted lsup_x1 with the
+# typical header, and returns its exit status, stderr and figures.
+proc bench_cases::run_bench {bench} {
+    variable output
+    variable extracted
+    if {![file readable $extracted]} {
+        error "no extracted netlist $extracted; run make extract with lsup_x1 in the cell list"
+    }
+    set folder [file join $output run_$bench]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set f [open $header w]
+    puts -nonewline $f [header]
+    close $f
+    lassign [common::run $folder env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$extracted \
+        SIGNOFF_DIR=$folder [info nameofexecutable] benches/$bench.tcl lsup_x1] status errors
+    set figures {}
+    set lines {}
+    foreach line [split [common::read_file [file join $folder stdout.txt]] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            dict set figures $name $value
+        } elseif {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    return [list $status $errors $figures $lines]
 }
 
 # terminals, model and parameters of a device line of the schematic
@@ -232,6 +260,11 @@ test bench-3.7 {no hold point to judge fails} -body {
     list [common::fails {hold::out_ok {}}] [common::fails {hold::worst_point {}}]
 } -result {1 1}
 
+test bench-3.8 {a level exactly at the edge of the band counts as at the rail, and one just past does not} -body {
+    list [bench::at_rail 0.5 low 2.0 25] [bench::at_rail 0.5001 low 2.0 25] \
+        [bench::at_rail 1.5 high 2.0 25] [bench::at_rail 1.4999 high 2.0 25]
+} -result {1 0 1 0}
+
 # cold decisions
 
 test bench-4.1 {a crossing 19.9 ns after each edge passes} -body {
@@ -268,9 +301,15 @@ test bench-4.7 {no edge to judge fails} -body {
     common::fails {cold::full_swing {}}
 } -result 1
 
+test bench-4.8 {A's 50 % points lie halfway up its 0.1 ns ramps, at 1.05 and 26.05 ns} -body {
+    lmap edge [cold::edges] {
+        format "%s %.3f %.3f %.3f" [dict get $edge edge] [dict get $edge start] [dict get $edge middle] [dict get $edge end]
+    }
+} -result {{rise 1.000 1.050 26.000} {fall 26.000 26.050 51.000}}
+
 # against a hand calculation
 
-test bench-5.1 {lsup_x1's hold current at tt, 125 C, 3.6 V, q high lies within a factor of 2 of its off devices' sum} -body {
+test bench-5.1 {lsup_x1's hold current at tt, 125 C, 3.6 V, q high lies within 0.8 to 1.25 times its off devices' sum} -body {
     if {![file readable $bench_cases::extracted]} {
         error "no extracted netlist $bench_cases::extracted; run make extract with lsup_x1 in the cell list"
     }
@@ -292,8 +331,30 @@ test bench-5.1 {lsup_x1's hold current at tt, 125 C, 3.6 V, q high lies within a
     set values [lindex [bench::results $logs cell point {1} [hold::measures]] 0]
     set measured [dict get [lindex [hold::entries tt $vdd $values] 0] idd_na]
     set ratio [expr {$measured / $sum}]
-    list [expr {$sum > 0}] [expr {$ratio > 0.5 && $ratio < 2.0}] [format "%.3f nA against %.3f nA" $measured $sum]
+    list [expr {$sum > 0}] [expr {$ratio >= 0.8 && $ratio <= 1.25}] [format "%.3f nA against %.3f nA" $measured $sum]
 } -match glob -result {1 1 *}
+
+# whole benches on the extracted lsup_x1
+
+test bench-6.1 {the hold bench runs end to end, and its idd_na is the greatest of its 20 points} -body {
+    lassign [bench_cases::run_bench hold] status errors figures lines
+    set currents [dict filter $figures key idd_*_q*_na]
+    set levels [dict filter $figures key y_*_v]
+    set greatest [tcl::mathfunc::max {*}[dict values $currents]]
+    set worst [lindex [dict keys [dict filter $currents value $greatest]] 0]
+    regexp {^idd_(\w+)_(\d)p(\d)_(q\w+)_na$} $worst - process whole tenth state
+    list $status $errors [dict size $currents] [dict size $levels] \
+        [expr {[dict get $figures idd_na] == $greatest}] [dict get $figures out_ok] \
+        [expr {$lines eq [list "worst point: $process, 125 C, VDD $whole.$tenth V, [string map {qhigh {q high} qlow {q low}} $state]"]}]
+} -result {0 {} 20 20 1 1 1}
+
+test bench-6.2 {the cold bench runs end to end and settles each edge at both points within the window} -body {
+    lassign [bench_cases::run_bench cold] status errors figures lines
+    set settles [dict filter $figures key settle_*_ns]
+    list $status $errors [lsort [dict keys $settles]] \
+        [llength [lmap value [dict values $settles] {if {$value > 0 && $value < 20} {set value} else continue}]] \
+        [dict get $figures full_swing] $lines
+} -result {0 {} {settle_sf_fall_ns settle_sf_rise_ns settle_ss_fall_ns settle_ss_rise_ns} 4 1 {}}
 
 file delete -force $bench_cases::output
 cleanupTests
