@@ -3,7 +3,6 @@ source [file join [file dirname [file normalize [info script]]] .. cells templat
 namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable limits [file join $root signoff mostrand.limits.toml]
-    variable kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 
     # library thresholds in percent of each pin's own supply
     variable delay_threshold 50
@@ -29,6 +28,13 @@ namespace eval char {
     variable ranges {}
     variable cells {}
     variable current {}
+}
+
+proc char::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2]
 }
 
 proc char::read_file {path} {
@@ -309,8 +315,7 @@ proc char::output_edge {sense edge} {
 # decks
 
 proc char::header {title corner netlist} {
-    variable kit
-    set models [file join $kit libs.tech ngspice models]
+    set models [file join [kit] libs.tech ngspice models]
     set process [dict get $corner process]
     set lines [list $title]
     lappend lines ".lib [file join $models cornerMOSlv.lib] mos_$process"
@@ -555,7 +560,7 @@ namespace eval char::pool {
 # Runs each deck in the folder of a worker, as many workers as cores, and
 # returns each run's exit status and output by job name.
 proc char::run_pool {folder jobs {workers 0}} {
-    variable kit
+    set kit [kit]
     if {$workers == 0} {
         set workers [exec nproc]
     }
@@ -702,6 +707,7 @@ proc char::characterise {cells build} {
     variable capacitance_slew
     variable capacitance_load
     variable supplies
+    kit
     set descriptions [load_cells]
     set corners [corners]
     set runs [file join $build char runs]

@@ -422,6 +422,28 @@ test char-6.11 {a missing result fails} -body {
     common::fails {liberty::write inv_x1 [dict get [char::corners] typ] [file join $char_cases::output missing_result]}
 } -result 1
 
+test char-6.12 {the library's supply ranges are the specification's, and lsup_x1's committed ranges follow them} -body {
+    char::load_cells
+    set ranges $char::ranges
+    set committed {}
+    foreach path [list $char_cases::typical $char_cases::slow] {
+        set cell [specify::group [specify::read_liberty $path] cell lsup_x1]
+        lappend committed [specify::complex $cell input_voltage_range] [specify::complex $cell output_voltage_range]
+    }
+    list [dict get $ranges VDD] [dict get $ranges VDDL] $committed
+} -result {{3.0 3.6} {1.08 1.32} {{1.08 1.32} {3 3.6} {1.08 1.32} {3 3.6}}}
+
+test char-6.13 {fill is written as a filler cell and tap is not} -body {
+    set descriptions [char::load_cells]
+    set result [dict create slews $char::slews leakage {{state {} power 0.5}} loads {} arcs {} capacitance {}]
+    lmap name {fill tap} {
+        set liberty::text ""
+        set liberty::depth 0
+        liberty::cell $name [dict get $descriptions $name] $result 1.92 $char::ranges
+        regexp -all {is_filler_cell : true;} $liberty::text
+    }
+} -result {1 0}
+
 # specify
 
 test char-7.1 {a lookup at a grid point gives the entry} -body {
@@ -472,6 +494,15 @@ test char-7.7 {each committed specify delay is the typical table's entry at 20 p
     list [expr {$rise == [lindex $entries 0]}] [expr {$fall == [lindex $entries 1]}]
 } -result {1 1}
 
+test char-7.8 {a lookup off the diagonal of a 3 by 3 table takes the slew as the row and the load as the column} -body {
+    # rows follow the slew and columns the load, so the entry at slew 0.06
+    # and load 0.01 is 22, where the transposed lookup would give 31
+    set table {{0.02 0.06 0.18} {0.001 0.005 0.01} {{10 11 12} {20 21 22} {30 31 32}}}
+    lmap point {{0.06 0.01} {0.18 0.005} {0.12 0.003}} {
+        format %.3f [specify::lookup $table {*}$point]
+    }
+} -result {22.000 31.000 25.500}
+
 # against a hand calculation and a second simulation
 
 test char-8.1 {inv_x1's input capacitance lies within 30 % of its gate area times the oxide capacitance} -body {
@@ -518,6 +549,12 @@ test char-9.2 {a run that cannot start after another has ended stops the pool wi
     catch {char::run_pool [file join $char_cases::output stuck] [list first $deck first.sp/second $deck] 1} message
     set message
 } -match glob -result {a run could not start: *}
+
+test char-9.3 {the characteriser with PDK_ROOT unset says so, without a Tcl trace} -body {
+    lassign [common::run [file join $char_cases::output no_kit] env -u PDK_ROOT \
+        [info nameofexecutable] char/char.tcl -build [file join $char_cases::output no_kit] inv_x1] status errors
+    list $status [string trim $errors]
+} -result {1 {char: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2}}
 
 file delete -force $char_cases::output
 cleanupTests
