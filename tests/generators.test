@@ -150,5 +150,17 @@ test generators-8.4 {a VSS ring whose top reaches 3.62 um is drawn} -body {
     generator_cases::build guard_vss_ring_limit
 } -result {0 {} guard_vss_ring_limit.gds}
 
+# contact columns against the kit's generator
+test generators-9.1 {contact_x gives the source and drain columns where the kit draws them} -body {
+    set folder [file join $generator_cases::output contact_columns]
+    lassign [common::run $folder magic -dnull -noconsole -rcfile [common::magicrc] \
+        [file join $generator_cases::root tests cases devices contact_columns.tcl]] status errors
+    set lines [lsearch -all -inline -regexp [split [common::read_file [file join $folder stdout.txt]] \n] {^(hv|lv)_nmos drawn}]
+    list $status [llength $lines] [lmap line $lines {
+        lassign $line kind - left right - procedure_left procedure_right
+        list $kind [expr {$left == $procedure_left && $right == $procedure_right && $left < 2.0 && $right > 2.0}]
+    }]
+} -result {0 2 {{hv_nmos 1} {lv_nmos 1}}}
+
 file delete -force $generator_cases::output
 cleanupTests
