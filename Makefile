@@ -13,6 +13,8 @@ TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh c
 all: signoff
 
 kit:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+	  echo "PDK_ROOT is not set; it must name the folder that holds $(KIT)" >&2; exit 1; fi
 	@if [ "$(KIT)" != "ihp-sg13g2" ]; then \
 	  echo "mostrand is drawn for ihp-sg13g2 only; KIT=$(KIT) is refused" >&2; exit 1; fi
 	@if [ ! -r "$(MAGICRC)" ]; then \
@@ -48,7 +50,8 @@ update: lef verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
 # The characteriser's tests compare the committed Liberty with the extracted
-# netlists, so the tests need the extraction first.
+# netlists, and the benches' tests run on the extracted lsup_x1, so the tests
+# need the extraction first.
 test: extract
 	tclsh tests/all.tcl
 

@@ -43,11 +43,22 @@ if {![file readable $source]} {
 
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
-# drawing
+# Tcl names neither the file nor the line of an unclosed brace, so an error
+# while the cell's source is read gives both, from the trace.
 if {[catch {
     source [file join $root cells template.tcl]
     source [file join $root cells devices.tcl]
-    source $source
+} message]} {
+    fail "$cell: $message"
+}
+if {[catch {source $source} message options]} {
+    set line ""
+    regexp {\(file "[^"]*" line (\d+)\)} [dict get $options -errorinfo] - line
+    fail "$cell: $source:$line: $message"
+}
+
+# drawing
+if {[catch {
     if {[info procs ::$cell] eq ""} {
         error "$source defines no procedure $cell"
     }

@@ -24,7 +24,7 @@ failed() {
 # layout in Magic
 if ! CELL=$cell CELL_DIR=$folder BUILD_DIR=$out magic -dnull -noconsole -rcfile "$rc" cells/build.tcl > "$log" 2>&1; then
     grep '^mag:' "$log" >&2 || tail -5 "$log" >&2
-    failed "Magic, see $log"
+    failed "cells/build.tcl in Magic, see $log"
 fi
 [ -s "$gds" ] || failed "Magic wrote no GDS, see $log"
 

@@ -272,12 +272,12 @@ proc template::finish {} {
     set ports [subckt_ports $schematic $cell]
     foreach name $pins {
         if {$name ni $ports} {
-            error "pin $name is drawn but is not a port of the .subckt line"
+            error "port check: pin $name is drawn but is not a port of the .subckt line"
         }
     }
     foreach name $ports {
         if {$name ni $pins} {
-            error "port $name of the .subckt line is not drawn"
+            error "port check: port $name of the .subckt line is not drawn"
         }
     }
 

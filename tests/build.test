@@ -36,9 +36,9 @@ test build-2.1 {a cell without a source file fails naming the cell} -body {
     build_cases::build missing_source $build_cases::output
 } -match glob -result {1 {mag: missing_source: no source */missing_source.tcl} {}}
 
-test build-2.2 {a garbled cell source fails naming the cell} -body {
+test build-2.2 {a garbled cell source fails naming the cell, the file and the line} -body {
     build_cases::build garbled_source $build_cases::cases
-} -match glob -result {1 {mag: garbled_source: missing close-brace*} {}}
+} -match glob -result {1 {mag: garbled_source: */tests/cases/sources/garbled_source.tcl:1: missing close-brace} {}}
 
 test build-2.3 {a source without the cell's procedure fails naming the cell} -body {
     build_cases::build bad_source $build_cases::cases
@@ -58,6 +58,10 @@ test build-2.5 {a GDS that Magic cannot write fails naming the cell} -body {
     list $status [lsearch -all -inline -glob [split $text \n] "mag: *"]
 } -match glob -result {1 {{mag: guard_width_one: Magic reported: Cannot open */guard_width_one.gds to write GDS-II stream output}}}
 
+test build-2.6 {an unclosed brace further down a cell source is named by the line its command starts on} -body {
+    build_cases::build garbled_late $build_cases::cases
+} -match glob -result {1 {mag: garbled_late: */tests/cases/sources/garbled_late.tcl:7: missing close-brace} {}}
+
 # schematic and port order
 test build-3.1 {a cell without a schematic fails naming the cell} -body {
     build_cases::build no_schematic $build_cases::cases
@@ -69,11 +73,11 @@ test build-3.2 {a schematic without the cell's .subckt line fails} -body {
 
 test build-3.3 {a port of the .subckt line that is not drawn fails} -body {
     build_cases::build port_not_drawn $build_cases::cases
-} -result {1 {mag: port_not_drawn: port A of the .subckt line is not drawn} {}}
+} -result {1 {mag: port_not_drawn: port check: port A of the .subckt line is not drawn} {}}
 
 test build-3.4 {a pin that is not a port of the .subckt line fails} -body {
     build_cases::build pin_not_port $build_cases::cases
-} -result {1 {mag: pin_not_port: pin A is drawn but is not a port of the .subckt line} {}}
+} -result {1 {mag: pin_not_port: port check: pin A is drawn but is not a port of the .subckt line} {}}
 
 # cells/draw.sh
 test build-4.1 {draw.sh fails when Magic fails, with no GDS} -body {
@@ -107,6 +111,11 @@ test build-5.1 {make mag refuses KIT=nokit} -body {
     lassign [common::run $build_cases::output env -u MAKEFLAGS make mag KIT=nokit] status text
     list [expr {$status != 0}] [lsearch -all -inline -glob [split $text \n] "*nokit*refused*"]
 } -match glob -result {1 {{*KIT=nokit is refused*}}}
+
+test build-5.2 {make mag with PDK_ROOT unset says so} -body {
+    lassign [common::run $build_cases::output env -u MAKEFLAGS -u PDK_ROOT make mag] status text
+    list [expr {$status != 0}] [lsearch -all -inline -glob [split $text \n] "PDK_ROOT*"]
+} -result {1 {{PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2}}}
 
 file delete -force $build_cases::output
 cleanupTests
