@@ -131,13 +131,23 @@ a garbled number, with an ngspice error or a non-zero status, with a
 The worse state and the worst point are picked correctly from unequal
 currents in either order. Y at 89.5 % and 90.5 % of VDD, and a settling
 time of 19.9 ns and 20.1 ns after each edge, fall on the expected sides.
-A missing netlist or header stops either bench with an error.
+A missing netlist or header stops either bench with an error. The 50 %
+points of A in the cold bench are held to 1.05 ns and 26.05 ns, and a level
+exactly at the edge of the 10 % band counts as at the rail.
+
+bench-6.1 and bench-6.2 run each bench whole, as signoff does, on the
+extracted lsup_x1 with the typical header. Each must exit 0 and print its
+figures. The hold bench's ``idd_na`` must be the greatest of its 20 point
+currents and its worst-point line must name that point. The cold bench
+must print a settling time between 0 and 20 ns for each edge at both
+points and ``full_swing = 1``.
 
 bench-5.1 compares one hold current with a hand calculation. Each device on
 the leakage path of lsup_x1 with q high at tt, 125 C, VDD 3.6 V is simulated
 alone in a one-device ``.op`` at its schematic size, and the off currents
 are summed. The sum was 0.345 nA and the bench gave 0.343 nA on the
-extracted netlist. The test allows a factor of 2.
+extracted netlist. The test fails outside 0.8 to 1.25 times the sum, so a
+factor of 2 either way lies well outside it.
 
 .. list-table:: Off currents on the leakage path, tt, 125 C, 3.6 V
    :header-rows: 1

@@ -3,9 +3,9 @@ Design review findings
 ======================
 
 This document is the project's record of the findings of the plan's design
-review, R1 to R12, and of the findings S1 to S5, S7, S9 and S10, which came
-from a second reading of the architecture plan, from probes on the landed
-template and from the review of the changed plan. Each finding has a short
+review, R1 to R12, and of the findings S1 to S11 and S17, which came from a
+second reading of the architecture plan, from probes on the landed template
+and from the reviews of the changed plan. Each finding has a short
 section that gives the failing case, the severity, the fix, the status and
 the test or run that covers it.
 
@@ -29,7 +29,9 @@ signoff's drc and abutment on it and on the lsup_x1 floorplan through
 tests/cases/floorplans.toml. The four cells are characterised at both
 corners, and logic, liberty, arcs and rebuilt pass on their Liberty files and
 Verilog models. lsup_x1 has its hold and cold benches (doc/benches.rst) and
-its feedback fault. No hardening deck, template check or block exists yet.
+its feedback fault. The supply connection for users of the views
+(block/supplies.tcl) and the supply check (checks/supply.tcl) exist with
+their tests. No hardening deck, template check or block exists yet.
 
 R1. Ringed PMOS pair in the VDD band
 ====================================
@@ -108,13 +110,13 @@ R3. NWell islands across the VSS edge
      - Partly covered. The template procedures refuse to draw an island or a
        cut-out inside these margins, which stops the build but is not a test.
    * - Covered by
-     - ``signoff run signoff/mostrand.toml --only drc,abutment`` on tap, fill
-       and inv_x1 covers the VSS edge strip. ``make floorplans`` covers the
-       islands and cut-outs of the lsup_x1 and lsdn_x1 floorplans in every
-       pair and flip. The drawn shifters in the library's own abutment run are
-       not built yet and are held under plan:cell:lsup_x1 and
-       plan:cell:lsdn_x1. The template check's island and cut-out margins are
-       held under plan:check:template.
+     - ``signoff run signoff/mostrand.toml`` covers the VSS edge strip with
+       drc and abutment on tap, fill, inv_x1 and lsup_x1, and the island and
+       cut-out of lsup_x1's thin input inverter with abutment in every pair
+       and flip. ``make floorplans`` covers the islands and cut-outs of the
+       lsup_x1 and lsdn_x1 floorplans in the same way. The drawn lsdn_x1 is
+       held under plan:cell:lsdn_x1 and the template check's island and
+       cut-out margins under plan:check:template.
 
 R4. Critical charge of lsdn_x1
 ==============================
@@ -453,8 +455,8 @@ S2. Flipped rows left empty
        ``cells/lef.tcl`` refuses a macro that does not say it. The site keeps
        SYMMETRY Y.
    * - Status
-     - Partly covered. The committed LEF says SYMMETRY X Y for tap, fill and
-       inv_x1. No block has been placed with it yet.
+     - Partly covered. The committed LEF says SYMMETRY X Y for tap, fill,
+       inv_x1 and lsup_x1. No block has been placed with it yet.
    * - Covered by
      - views-4.1 and views-4.2 in ``make test`` read the rebuilt and the
        committed LEF, views-4.3 the site, and views-5.2 gives
@@ -641,6 +643,81 @@ list of the repair issue, the second was added in the same run.
        that Magic cannot write it, was added after it and fails on this
        mutation
 
+The second review drew 36 mutations with Python's
+``random.Random(20261221)``, its lines weighted over char/, benches/,
+cells/template.tcl with cells/devices.tcl, and tests/all.tcl with
+tests/common.tcl, and ran ``tclsh tests/all.tcl -jobs 2`` on a copy for each.
+By its account the tests alone caught 22 of them, seven broke the extraction
+or a signoff check, and three changed no output. Those 32 were not run again
+here, and their catches are the review's. The survivors it listed are in the
+table below, with one line chosen where it named a kind of change. Each was
+applied by a text replacement to a copy of the work tree once its case was
+written, with the build folder of a clean ``make mag lef extract`` copied in,
+and ``tclsh tests/all.tcl -jobs 2`` was run on the copy. Every failed test in
+the table was seen in those runs, and each run exited 1.
+
+.. list-table:: Survivors of the second draw and the tests that now fail on them
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Mutation
+     - Failed tests
+   * - ``tests/all.tcl`` dropping the problem of a file whose totals count
+       failures that it does not name (``lappend`` replaced by ``list``)
+     - runner-2.5
+   * - ``tests/all.tcl`` waiting for the files from the second on
+     - runner-1.1 to runner-4.2, 14 cases. The mutated runner itself
+       reported ``bench.test was never run`` and exited 1, where it used to
+       wait for ever, because the runner now waits only while a file runs
+       and counts a file that never ran as a problem
+   * - ``bench::at_rail`` with ``<`` for the low rail
+     - bench-3.8
+   * - ``cold::edges`` putting the 50 % point at a quarter of the ramp
+     - bench-4.1 to bench-4.3, whose 50 % points are now fixed numbers, and
+       bench-4.8
+   * - ``cold::simulate`` passing the header and the netlist to
+       ``cold::deck`` in swapped order
+     - bench-6.2
+   * - ``cold::deck`` calling ``bench::header`` with the process and the
+       temperature swapped
+     - bench-6.2
+   * - ``hold::report`` calling ``bench::figure`` with its name and value
+       swapped
+     - bench-6.1
+   * - ``hold::simulate`` reading point 2 of each run instead of point 1
+     - bench-6.1
+   * - ``supply_range VDDL 1.08 2.64`` in char/cells.tcl
+     - char-6.12
+   * - ``is_filler_cell : false;`` in char/liberty.tcl
+     - char-6.13
+   * - ``specify::lookup`` with its row and column indices swapped
+     - char-7.8
+   * - ``devices::contact_x`` subtracting the offset on the right
+     - generators-9.1
+
+S6. Toggle window with a partial swing
+======================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The kit's LevelUp, extracted, at the typical corner with 200 fF, keeps
+       its duty cycle within 45 to 55 % up to 1162 Mbit/s while its output
+       swings only from 0.78 to 2.77 V.
+   * - Severity
+     - Medium.
+   * - Fix
+     - A toggle run whose output does not come within 10 % of both rails in
+       each of the last 8 periods counts as outside the window. For the same
+       case the rate falls to 852 Mbit/s.
+   * - Status
+     - Not built yet.
+   * - Covered by
+     - Not built yet. The toggle bench and its test with a partial-swing
+       case are held under plan:bench:toggle.
+
 S7. Up-shifter current with VDDL off for long
 =============================================
 
@@ -670,8 +747,37 @@ S7. Up-shifter current with VDDL off for long
      - The spec rows hold_lsup_x1 and hold_idd_lsup_x1, judged by signoff on
        the bench hold_lsup_x1 (benches/hold.tcl) at 4f28f34. bench-5.1
        compares one of its currents with the sum of the off currents on the
-       leakage path. The supply-order bench, which also takes this current
+       leakage path and fails outside 0.8 to 1.25 times that sum, so a
+       factor of 2 lies well outside it. bench-6.1 runs the whole bench on
+       the extracted lsup_x1 in ``make test``. The supply-order bench, which also takes this current
        from a DC operating point, is held under plan:bench:supply_order.
+
+S8. Wells closer than NW.b1 that do not touch
+=============================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - A kit region 1.44 um beside the mostrand region leaves the wells
+       1.20 um apart, and a VDD-to-VDD row gap of 2.52 um leaves them closer
+       than NW.b1 as well. The kit's deck joins the two nets through
+       transistor channels and checks only NW.b (0.62 um), and LVS sees
+       nothing until the wells touch.
+   * - Severity
+     - High.
+   * - Fix
+     - The project's own well check measures every 3.3 V NWell of the merged
+       demonstrator GDS against every NWell it does not merge with and fails
+       under 1.80 um. Its tests hold a 1.92 um side gap that must fail and
+       2.40 um that must pass. The demonstrator stacks one kit row against a
+       mostrand row.
+   * - Status
+     - Not built yet.
+   * - Covered by
+     - Not built yet. The well check is held under plan:check:well and the
+       full demonstrator under plan:block:demo.
 
 S9. VDD at the cold contention points
 =====================================
@@ -722,3 +828,63 @@ S10. Cold and hold points as corners
        corners, with the same figures, which costs one extra run of each.
    * - Covered by
      - doc/budget.rst, which gives the benches' time in CI.
+
+S11. NMOS zone and the VSS edge strip
+=====================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - A 3.3 um pull-down finger drawn from y = 0.30 um lies 0.15 um from the
+       ptap that straddles the VSS edge, against Act.b's 0.21 um.
+   * - Severity
+     - Low.
+   * - Fix
+     - The NMOS zone runs from 0.36 um to 3.62 um, so a single thick-oxide
+       NMOS finger is at most 3.26 um wide.
+   * - Status
+     - Covered for the drawn cells and the template's numbers. The template
+       check, which will hold each cell's diffusion to the zone, is not
+       written yet.
+   * - Covered by
+     - The template rule row "VSS edge tap to other diffusion" against
+       Act.b, with template-2.* one grid step past it and template-5.* on
+       its hand number, and signoff drc on lsup_x1, whose pull-downs are
+       drawn as 2.6 um fingers. The template check is held under
+       plan:check:template.
+
+S17. Supply check on its own must-pass block
+============================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - After supply connections by instance name and filler_placement, a
+       probe block had 713 mostrand and 609 kit fillers with VDD on no net,
+       because filler_placement names the fillers of both libraries
+       FILLER_row_site.
+   * - Severity
+     - Medium.
+   * - Fix
+     - Supplies are connected by an OpenDB loop keyed on the library of each
+       instance's master, after taps and fillers are placed
+       (block/supplies.tcl, shown in the README). The supply check
+       (checks/supply.tcl) goes by the same key, and it fails a supply pin
+       on no net and a master from a library it does not know.
+   * - Status
+     - Covered for the connection and the check. The full demonstrator, on
+       which the check is to run, is not built yet.
+   * - Covered by
+     - supply-1.1 runs block/supplies.tcl on a netlist of sg13g2_inv_1
+       driving lsup_x1 and inv_x1 with one filler of each library named
+       FILLER_0_0 and FILLER_0_1, and the check passes. supply-1.2
+       (connections by pin name alone) and supply-1.3 (one filler taken off
+       its net) must fail, and so must supply-2.1 and supply-2.2 (a master
+       of a third library) and supply-3.1 to supply-3.3 (a missing, garbled
+       or empty database). supply-1.4 holds the README's snippet to
+       block/supplies.tcl. The full demonstrator is held under
+       plan:block:demo.

@@ -1,6 +1,8 @@
 # mostrand
 
-mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit. It sits at the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip, and every signal that crosses that boundary goes through one of its cells. The cells shift the level, isolate an unpowered side, withstand single-event strikes and carry the 160 Mbit/s serial stream.
+mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter and one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off.
+
+Status: tap, fill, inv_x1 and lsup_x1 pass every check that `signoff run signoff/mostrand.toml` makes on them, in the clean-clone CI run at STATUS_COMMIT. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. The other eight cells, the routed block, the hardening deck, the template check and the toggle, critical-charge and supply-order benches are not built, and signoff/pending lists each of them with its reason.
 
 Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device generators. The cells share the site `mostrand_hv`, 0.48 um wide and 6.72 um high. VDD (3.3 V) and VSS are Metal1 rails on the top and bottom edges, and VDDL (1.2 V) is a Metal2 rail that runs through every cell.
 
@@ -23,6 +25,75 @@ Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device g
 
 tap, fill, inv_x1 and lsup_x1 are drawn and characterised so far. The other cells stand in signoff/pending until they land.
 
+## Using the views
+
+A flow takes these files. The GDS is not in the repository, and `make mag` writes it.
+
+| file | view |
+|---|---|
+| `lef/site.lef`, `lef/mostrand.lef` | the site `mostrand_hv` and the cell macros, read after the kit's technology LEF |
+| `lib/mostrand_typ_3p30v_1p20v_25c.lib`, `lib/mostrand_slow_3p00v_1p08v_125c.lib` | timing, power and supply attributes at the typical and slow corners |
+| `cells/CELL/CELL.v` | Verilog models with their specify blocks |
+| `build/gds/CELL.gds` | the layout with its full ThickGateOx. A layout taken from build/mag/ has gaps in ThickGateOx and must not be used |
+
+### Supplies
+
+mostrand's VDD is the 3.3 V supply and its VDDL is the 1.2 V supply, while the kit's standard cells call their 1.2 V supply VDD. A connection by pin name alone, such as `add_global_connection -net VDD -pin_pattern {^VDD$}`, therefore puts the kit cells on the 3.3 V net without a message. signoff does not check voltages across devices, and the routed check's LVS takes its supply nets from the same database, so such a block can pass DRC and LVS.
+
+Supplies must be connected by the library of each instance's master, after taps and fillers are placed. Instance names cannot tell the domains apart, because filler_placement names the fillers of both libraries FILLER_row_site. block/supplies.tcl connects them in OpenDB to the nets VDD (3.3 V), VDDL (1.2 V) and VSS.
+
+```tcl
+set block [ord::get_db_block]
+foreach {name type} {VDD POWER VDDL POWER VSS GROUND} {
+    if {[$block findNet $name] eq "NULL"} {
+        set net [odb::dbNet_create $block $name]
+        $net setSpecial
+        $net setSigType $type
+    }
+}
+
+# Both libraries name a supply VDD, so the net is chosen by the library of
+# each instance's master and never by the pin name alone.
+set supply_nets {
+    mostrand {VDD VDD VDDL VDDL VSS VSS}
+    sg13g2_stdcell {VDD VDDL VSS VSS}
+}
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set library [[$master getLib] getName]
+    if {![dict exists $supply_nets $library]} {
+        error "instance [$inst getName] of [$master getName] is from library $library, neither mostrand nor sg13g2_stdcell"
+    }
+    foreach iterm [$inst getITerms] {
+        if {[$iterm getSigType] in {POWER GROUND}} {
+            set pin [[$iterm getMTerm] getName]
+            $iterm connect [$block findNet [dict get $supply_nets $library $pin]]
+            $iterm setSpecial
+        }
+    }
+}
+```
+
+The supply check reads a database and fails unless every supply pin lies on the net of its domain. It also fails on a supply pin on no net and on a master from a library it does not know.
+
+```
+SUPPLY_DB=design.odb openroad -exit -no_init -no_splash checks/supply.tcl
+```
+
+tests/supply.test runs block/supplies.tcl on a netlist of sg13g2_inv_1 driving lsup_x1 and inv_x1, with one filler of each library, and the check passes on the result. A connection by pin name alone and a filler left unconnected both fail the check.
+
+### VDDL rails
+
+Each row cell carries VDDL as a Metal2 pin 0.30 um wide, centred 1.68 um from its VSS edge, so the cells of a row form one VDDL line. pdngen cannot find these rails by itself and reports PDN-0112 (no shapes on Metal2). One Metal2 special wire of the VDDL net is drawn over each row's rail with OpenDB first, 1.68 um from the row's VSS edge in either orientation. A second pdngen pass then runs with the existing grid and Metal4 VDDL straps connected down to Metal2. Each strap's via stack needs a Metal3 patch, because the Via3 pad alone is under Metal3's minimum area. Vertical routes cross the rows on Metal4, because each row's VDDL rail closes Metal2. The library's own block, which will carry this recipe in a tested flow, is not built yet.
+
+### lsup_x1 with VDDL off
+
+The drawn lsup_x1 keeps Y at its last value while VDDL is off and VDD stays up. The hold bench checks it at DC in both latch states, and signoff's spec row hold_lsup_x1 passes on it (doc/benches.rst). The views do not model it. The Liberty's `power_down_function` of Y is `!VDD + !VDDL + VSS`, which declares Y unknown whenever VDDL is off, and the Verilog model has no supply pins. Power-aware tools therefore show Y as unknown during a power-down of the core, where the cell holds it. A power-aware Verilog model is not written yet.
+
+### Names and ports
+
+The cell names are the specification's and carry no library prefix. A design module that has a cell's name, such as a JTAG TAP named `tap`, collides with the cell's model in Icarus Verilog and in any tool that reads both, so such a module must be renamed. The models list their ports in the order of each cell's `.subckt` line, such as (A, Y), where the kit's cells list (Y, A), so instances must connect by name.
+
 ## Building and signing off
 
 ```
@@ -30,7 +101,7 @@ make signoff
 make test
 ```
 
-`make signoff` rebuilds every view from source and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells, because the characteriser's tests compare the committed Liberty with the extracted netlists. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
+`make signoff` rebuilds every view from source and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells, because the characteriser's tests compare the committed Liberty with the extracted netlists and the benches' tests run the hold and cold benches on the extracted lsup_x1. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
 
 | target | does |
 |---|---|
@@ -74,11 +145,12 @@ A new cell needs these files and entries.
 - ngspice
 - tclsh with tcllib
 - OpenSTA (`sta`) and Yosys, which the tests use to read the Liberty files
+- OpenROAD, for the supply check and its test
 - `signoff`, the sign-off command, which is installed on the machine and is not part of this repository
 
 ## Sign-off rule
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending, which `.ci/run` prints. signoff/mostrand.limits.toml is a locked copy of the specification's limits and is not edited here. doc/design_review.rst lists the findings of the plan's design review and the test or run that covers each.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending, which `.ci/run` prints. signoff/mostrand.limits.toml is a locked copy of the specification's limits and is not edited here. It comes from the shared folder that sits beside the clone, with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares it with that folder on every run. In a clone without the shared folder beside it, signoff reports the lock check as not applicable and compares nothing. doc/design_review.rst lists the findings of the plan's design review and the test or run that covers each.
 
 ## Repository layout
 
@@ -87,6 +159,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | cells/ | the row template, the device calls, the batch scripts, and one folder per cell with its .tcl, .cdl and .v |
 | char/ | the characteriser, the Liberty writer and the specify generator |
 | benches/ | the bench scripts that `signoff run` calls |
+| block/ | the supply connection for a block's flow, in OpenDB |
+| checks/ | the project's own checks, so far the supply check |
 | lef/, lib/ | the committed LEF and Liberty, compared with the rebuilt ones on every sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the reference documents of the library |
