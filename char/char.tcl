@@ -707,6 +707,8 @@ proc char::characterise {cells build} {
     variable capacitance_slew
     variable capacitance_load
     variable supplies
+
+    # no kit, no runs
     kit
     set descriptions [load_cells]
     set corners [corners]

@@ -10,11 +10,13 @@ script prints each stage's wall time at its end.
 Measured stages
 ---------------
 
-The two-core run was made on 2026-12-21 at commit 4f28f34 on an eight-core
-machine, restricted to cores 0 and 1 with ``taskset -c 0,1`` so that
-``nproc`` gave 2 and every stage ran with two jobs. The earlier two-core run
-at 9d01a75, with three cells and no bench, is kept beside it for
-comparison.
+The latest two-core run was made at commit 3da376f on an eight-core machine,
+restricted to cores 0 and 1 with ``taskset -c 0,1`` so that ``nproc`` gave 2
+and every stage ran with two jobs. The run at 4f28f34, made the same way, is
+kept beside it for comparison. The stages took about half as long at
+3da376f as at 4f28f34, although none of them did less work, so the two
+columns differ by more than the change between them. Neither run was
+repeated, and the spread between runs on this machine is not known.
 
 .. list-table::
    :header-rows: 1
@@ -22,27 +24,27 @@ comparison.
 
    * - Stage
      - Budget on 2 cores
+     - 2 cores at 3da376f
      - 2 cores at 4f28f34
-     - 2 cores at 9d01a75
-     - What ran at 4f28f34
+     - What ran at 3da376f
    * - Installs and ``make test``
      - 5 min
+     - 48 s
      - 81 s
-     - 69 s
-     - apt installs (5 s), the extraction that the tests read, and 262
-       tcltest cases in nine files, run as many files at a time as there
-       are cores
+     - apt installs (4 s), the extraction that the tests read, and 283
+       tcltest cases in ten files, run as many files at a time as there are
+       cores. The cases include whole runs of the hold and cold benches on
+       the extracted lsup_x1 and nine OpenROAD runs for the supply check
    * - Cells, LEF, extraction
      - 3 min
-     - 3 s
      - 2 s
+     - 3 s
      - ``make mag lef extract`` for tap, fill, inv_x1 and lsup_x1
    * - Characterisation, two corners
      - 10 min
+     - 30 s
      - 68 s
-     - 16 s
-     - ``make lib verilog`` for the four cells. The characteriser's 56
-       ngspice runs took 64.7 s, of which lsup_x1's 26 took most
+     - ``make lib verilog`` for the four cells
    * - Block place and route, GDS
      - 5 min
      - not run
@@ -50,15 +52,15 @@ comparison.
      - no block yet
    * - ``signoff run`` with benches and faults
      - 30 min
+     - 28 s
      - 54 s
-     - 39 s
      - drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock,
        rebuilt and spec on four cells, with the benches hold_lsup_x1 and
        cold_lsup_x1 and the fault lsup_feedback_cut
    * - CI in all
      - 53 min planned, 60 min limit
+     - 108 s
      - 206 s
-     - 126 s
      -
 
 The benches add little. signoff runs each ``no_corners`` bench once at each
