@@ -42,8 +42,9 @@ proc bench_cases::table {points} {
 
 # Y starts low, crosses the edge of the high band rise_ns after the 50 %
 # point of A's rising edge (1.05 ns) and that of the low band fall_ns after
-# the falling edge's (26.05 ns). The two samples around each crossing lie 0.1 ns either
-# side of it, and the band's edge lies halfway between their levels.
+# the falling edge's (26.05 ns). The two samples around each crossing lie
+# 0.1 ns either side of it, and the band's edge lies halfway between their
+# levels.
 proc bench_cases::waveform {rise_ns fall_ns} {
     set rise 1.05
     set fall 26.05
