@@ -81,11 +81,8 @@ proc bench_cases::run_bench {bench} {
         error "no extracted netlist $extracted; run make extract with lsup_x1 in the cell list"
     }
     set folder [file join $output run_$bench]
-    file mkdir $folder
     set header [file join $folder header.spice]
-    set f [open $header w]
-    puts -nonewline $f [header]
-    close $f
+    char::write_file $header [header]
     lassign [common::run $folder env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$extracted \
         SIGNOFF_DIR=$folder [info nameofexecutable] benches/$bench.tcl lsup_x1] status errors
     set figures {}
