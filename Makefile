@@ -3,6 +3,7 @@ CONFIG := signoff/mostrand.toml
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 export MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 
+DRIVERS := sg13g2_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
@@ -30,8 +31,11 @@ lef: build/lef/mostrand.lef
 build/lef/mostrand.lef: $(GDS) cells/lef.tcl
 	tclsh cells/lef.tcl $(CELLS)
 
+# The toggle bench drives its cell from the kit's buffer, extracted the
+# same way as the cells.
 extract: $(GDS)
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(DRIVERS)
 
 lib: extract lef
 	tclsh char/char.tcl $(CELLS)

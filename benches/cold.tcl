@@ -64,14 +64,14 @@ proc cold::deck {cell netlist header process data} {
 }
 
 # Reads the table that wrdata writes, a line of names and then time, v(a)
-# and v(y) on each line. A stays in the table for whoever reads the run
-# folder. Times come back in ns.
+# and v(y) on each line. Times come back in ns.
 proc cold::waveform {text} {
     set lines [lmap line [split [string trim $text] \n] {string trim $line}]
     if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time v(a) v(y)}} {
         error "the waveform does not begin with the names time v(a) v(y)"
     }
     set times {}
+    set a {}
     set y {}
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -80,17 +80,18 @@ proc cold::waveform {text} {
         if {[llength $words] != 3} {
             error "waveform line $number has [llength $words] values, not 3"
         }
-        lassign [lmap word $words {char::number $word "waveform line $number"}] time - at_y
+        lassign [lmap word $words {char::number $word "waveform line $number"}] time at_a at_y
         if {[llength $times] > 0 && $time * 1e9 < [lindex $times end]} {
             error "waveform line $number goes back in time"
         }
         lappend times [expr {$time * 1e9}]
+        lappend a $at_a
         lappend y $at_y
     }
     if {[llength $times] < 2} {
         error "the waveform has fewer than two points"
     }
-    return [dict create time $times y $y]
+    return [dict create time $times a $a y $y]
 }
 
 # The time from which Y stays within the band of the rail up to the end
