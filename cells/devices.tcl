@@ -155,12 +155,14 @@ proc devices::via1 {x y {direction vertical}} {
     paint metal2
 }
 
-# a poly contact with its Metal1 stretched vertically
-proc devices::poly_contact {x y} {
+# a poly contact with its Metal1 stretched vertically, or horizontally where
+# a wire passes close above or below
+proc devices::poly_contact {x y {direction vertical}} {
     set size [dict get $sg13g2::ruleset contact_size]
+    set orient [dict get {vertical vert horizontal horz} $direction]
     box values ${x}um ${y}um ${x}um ${y}um
     sg13g2::draw_contact $size $size [dict get $sg13g2::ruleset poly_surround] \
-        [dict get $sg13g2::ruleset metal_surround] $size poly pc metal1 vert
+        [dict get $sg13g2::ruleset metal_surround] $size poly pc metal1 $orient
     units microns
 }
 
