@@ -7,10 +7,10 @@ MP0 a_n A VDDL VDDL sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MN0 a_n A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MN1 q_n A VSS VSS sg13_hv_nmos w=5.2u l=0.45u ng=2 m=1
 MN2 q a_n VSS VSS sg13_hv_nmos w=5.2u l=0.45u ng=2 m=1
-MP1 q_n q VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
-MP2 q q_n VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
+MP1 q_n q VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=2 m=1
+MP2 q q_n VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=2 m=1
 MK1 q q_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MK2 q_n q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MP3 Y q_n VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
-MN3 Y q_n VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MN3 Y q_n VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=3 m=1
 .ENDS
