@@ -3,7 +3,10 @@ proc lsup_x1 {} {
     template::rails
     template::band
 
-    # timing sizes, total width per transistor
+    # Timing sizes, total width per transistor. They draw clean from 0.6 to
+    # 1.0 um for the pair, 3.2 to 4.6 um for the output NMOS, 0.8 to 1.2 um
+    # for the output PMOS, 4.4 to 5.3 um for the pull-downs and 0.30 to
+    # 0.45 um for the keeper.
     set pull_down_width 5.20
     set pull_down_fingers 2
     set keeper_width 0.30
@@ -13,10 +16,11 @@ proc lsup_x1 {} {
     set output_n_width 3.60
     set output_n_fingers 3
 
-    # The kit draws fingers on the 5 nm grid, so a finger is rounded there.
-    # LVS allows 1 %, which covers a width such as 4.0 um in three fingers.
+    # Fingers are rounded to 10 nm, so that a device placed by its edge has
+    # its centre on Magic's 5 nm grid. LVS allows 1 %, which covers 4.0 um
+    # drawn as three 1.33 um fingers.
     foreach name {pull_down pair output_n} {
-        set ${name}_finger [expr {round([set ${name}_width] / [set ${name}_fingers] / 0.005) * 0.005}]
+        set ${name}_finger [expr {round([set ${name}_width] / [set ${name}_fingers] / 0.01) * 0.01}]
     }
 
     # columns and gates of a multi-finger device lie at odd and even steps
@@ -44,8 +48,6 @@ proc lsup_x1 {} {
     set keeper_gate_y [+ $keeper_top 0.22]
     set hop_y 4.16
     set run_y 4.64
-    set bar_y 1.85
-    set via_y 2.19
 
     # keeper ring, from 0.21 um right of the pull-down to the cell edge
     set keeper_half [+ [* 2 $step] 0.15]
@@ -53,6 +55,11 @@ proc lsup_x1 {} {
     set ring_left [- $keeper $keeper_half 0.51]
     set ring_right [- $width 0.02]
     set ring_top [+ $keeper_top 0.44]
+
+    # the output gates' bar just above the ring, and the via that takes q
+    # up to Metal2 clear of the VDDL rail
+    set bar_y [+ $ring_top 0.52]
+    set via_y 2.19
 
     # thin-oxide input inverter in its VDDL island
     template::island 0.90 2.78
@@ -109,12 +116,12 @@ proc lsup_x1 {} {
     foreach x [list [- $pull_down [* 4 $step]] $pull_down [+ $pull_down [* 4 $step]]] {
         devices::column $x [+ $pair_bottom 0.07] $template::row_height
     }
-    set pair_endcap [- $pair_bottom 0.18]
+    set pad_top [max [- $pair_bottom 0.18] [+ $pair_gate_y 0.15]]
 
     # MP2's gates joined below the q drain
     set mp2_x [- $pull_down $step -0.205]
     template::rect poly [- $pull_down [* 3 $step] 0.225] [- $pair_gate_y 0.15] \
-        [+ $mp2_x 0.15] $pair_endcap
+        [+ $mp2_x 0.15] $pad_top
     devices::poly_contact $mp2_x $pair_gate_y horizontal
 
     # MP1's gates joined above the q_n drain, with the contact below the
@@ -123,7 +130,7 @@ proc lsup_x1 {} {
     template::rect poly [+ $pull_down $step -0.225] [+ $pair_top 0.07] \
         [+ $pull_down [* 3 $step] 0.225] [+ $pair_top 0.27]
     template::rect poly [+ $pull_down [* 3 $step] -0.225] [- $pair_gate_y 0.15] \
-        [+ $mp1_x 0.15] $pair_endcap
+        [+ $mp1_x 0.15] $pad_top
     devices::poly_contact $mp1_x $pair_gate_y horizontal
 
     # q_n from the pull-down straight up to the pair's drain, and over to
@@ -157,21 +164,22 @@ proc lsup_x1 {} {
 
     # The link up to the output PMOS is narrow and keeps to the left of the
     # middle gate, away from Y.
-    template::rect poly [- $output 0.225] [+ $output_n_top 0.17] $link [+ $run_y 0.15]
+    set output_p_bottom [- $output_p_top $output_p_width]
+    template::rect poly [- $output 0.225] [+ $output_n_top 0.17] $link \
+        [max [+ $run_y 0.15] [- $output_p_bottom 0.17]]
 
     # output PMOS
-    set output_p_bottom [- $output_p_top $output_p_width]
     devices::hv_pmos $output [- $output_p_top [/ $output_p_width 2]] $output_p_width $l
     devices::column [- $output $step] $output_p_bottom $template::row_height
 
     # output Y on the drains, joined above the output NMOS
     set y_x [+ $output $step]
     set y_top [+ $output_n_top 0.18]
+    set y_bottom [max [+ $output_n_bottom 0.07] [+ $via_y 0.33]]
     devices::column [- $output [* 3 $step]] [+ $output_n_bottom 0.07] [+ $y_top 0.16]
     template::rect metal1 [- $output [* 3 $step] 0.13] $y_top [+ $y_x 0.145] [+ $y_top 0.16]
-    template::rect metal1 [- $y_x 0.145] [+ $output_n_bottom 0.07] [+ $y_x 0.145] $output_p_top
-    template::pin Y metal1 [- $y_x 0.145] [+ $output_n_bottom 0.07] [+ $y_x 0.145] $output_p_top \
-        signal output
+    template::rect metal1 [- $y_x 0.145] $y_bottom [+ $y_x 0.145] $output_p_top
+    template::pin Y metal1 [- $y_x 0.145] $y_bottom [+ $y_x 0.145] $output_p_top signal output
 
     # keeper pair in its ring, MK2 (drain q_n, gate q) on the left and MK1
     # (drain q, gate q_n) on the right
