@@ -52,8 +52,9 @@ R1. Ringed PMOS pair in the VDD band
        the VDD edge inside the edge strip, which holds only VDD ntap
        diffusion. A finger inside a ring is at most 0.53 um wide.
    * - Status
-     - Covered. lsup_x1 holds its cross-coupled PMOS pair as two 0.50 um
-       fingers in a closed ntap1 ring whose top segment is the VDD edge tap.
+     - Covered. lsup_x1 holds its cross-coupled PMOS pair as four 0.35 um
+       fingers, two for each transistor, in a closed ntap1 ring whose top
+       segment is the VDD edge tap.
    * - Covered by
      - ``signoff run signoff/mostrand.toml`` at 4f28f34, whose drc and
        abutment passed on lsup_x1 with its ring beside tap, fill and inv_x1
