@@ -12,5 +12,5 @@ MP2 q q_n VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=2 m=1
 MK1 q q_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MK2 q_n q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MP3 Y q_n VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
-MN3 Y q_n VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=3 m=1
+MN3 Y q_n VSS VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 .ENDS

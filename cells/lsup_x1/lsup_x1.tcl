@@ -4,7 +4,7 @@ proc lsup_x1 {} {
     template::band
 
     # Timing sizes, total width per transistor. They draw clean from 0.6 to
-    # 1.0 um for the pair, 3.2 to 4.6 um for the output NMOS, 0.8 to 1.2 um
+    # 1.0 um for the pair, 3.0 to 4.6 um for the output NMOS, 0.8 to 1.2 um
     # for the output PMOS, 4.4 to 5.3 um for the pull-downs and 0.30 to
     # 0.45 um for the keeper.
     set pull_down_width 5.20
@@ -13,7 +13,7 @@ proc lsup_x1 {} {
     set pair_width 0.70
     set pair_fingers 2
     set output_p_width 1.20
-    set output_n_width 3.60
+    set output_n_width 3.00
     set output_n_fingers 3
 
     # Fingers are rounded to 10 nm, so that a device placed by its edge has
