@@ -179,7 +179,7 @@ Results
 =======
 
 The figures below are read from the libraries committed in 5a79428 for
-inv_x1 and in 0527ed4 for lsup_x1. lsup_x1's input swings to VDDL, so its
+inv_x1 and in 2195bf3 for lsup_x1. lsup_x1's input swings to VDDL, so its
 delays run from 50 % of VDDL at A to 50 % of VDD at Y.
 
 .. list-table::
@@ -211,26 +211,77 @@ delays run from 50 % of VDDL at A to 50 % of VDD at Y.
      - typ
      - slow
    * - A capacitance
-     - 14.4 fF
-     - 13.6 fF
+     - 14.2 fF
+     - 13.4 fF
    * - delay A to Y rising at 20 ps and 5 fF
-     - 207.5 ps
-     - 460.9 ps
+     - 293.1 ps
+     - 695.1 ps
    * - delay A to Y falling at 20 ps and 5 fF
-     - 514.3 ps
-     - 938.2 ps
+     - 393.3 ps
+     - 785.3 ps
    * - ``max_capacitance``
      - 120 fF
-     - 78 fF
+     - 77 fF
    * - leakage, A low and A high
-     - 27.1 pW and 44.2 pW
-     - 323 pW and 540 pW
+     - 27.3 pW and 45.2 pW
+     - 346 pW and 616 pW
 
-lsup_x1 falls more slowly than it rises. A rising edge pulls q_n down
-through the 5.2 um pull-down on A, and Y follows at once. A falling edge
-must first pass the thin input inverter, pull q down, and then let the
-0.5 um PMOS of the pair charge q_n against the keeper before Y falls. A's
-capacitance is mostly the gate of the pull-down on A.
+A's capacitance is mostly the gate of the pull-down on A.
+
+The two edges of lsup_x1
+========================
+
+Each edge of lsup_x1 passes through the latch in a different way. The
+times below are those of toggle-5.1 on the netlist extracted from 2195bf3,
+at the slow corner with 20 ps edges at A and 10 fF on Y, each measured from
+A's 50 % point to the node's crossing of half its supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A rising
+     - Time
+     - A falling
+     - Time
+   * - q_n falls
+     - 358 ps
+     - a_n rises
+     - 55 ps
+   * - q rises
+     - 690 ps
+     - q falls
+     - 343 ps
+   * - Y rises
+     - 746 ps
+     - q_n rises
+     - 773 ps
+   * -
+     -
+     - Y falls
+     - 810 ps
+
+A rising A turns on the 5.2 um pull-down on q_n at once. It pulls q_n down
+against the pair's PMOS on q_n, which stays on until q rises, and the
+1.2 um output PMOS then raises Y. A falling A must first pass the thin input
+inverter. The pull-down on a_n then pulls q down against the pair's PMOS on
+q, and only once q is low does the pair's other PMOS charge q_n. That step,
+430 ps, is the largest part of the falling edge. The 3.0 um output NMOS
+turns on as soon as q_n passes its threshold, so Y crosses half VDD only
+37 ps after q_n does.
+
+The keeper plays no part in the falling edge. The keeper NMOS on q_n is
+gated by q, which is already low when q_n starts to rise.
+
+The 27-site lsup_x1 of a109a5d, with a 0.5 um pair and a 1.2/1.0 um output
+stage, rose in 527 ps and fell in 986 ps in the same deck. There q_n took
+538 ps to rise after q fell, and Y followed 144 ps later. The redraw
+shortened q_n's wiring and moved it away from q. The sum of q_n's wiring
+capacitances in the extracted netlist fell from 5.58 to 3.80 fF, and its
+coupling to q from 2.39 to 0.64 fF. It also widened the pair's PMOS to
+0.7 um and the output NMOS to 3.0 um. The rising edge is slower than before,
+because the wider pair holds q_n up longer against the pull-down and q_n
+now carries the larger output NMOS. doc/benches.rst gives the toggle
+figures that set these sizes.
 
 Checks
 ======

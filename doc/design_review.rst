@@ -3,9 +3,9 @@ Design review findings
 ======================
 
 This document is the project's record of the findings of the plan's design
-review, R1 to R12, and of the findings S1 to S11 and S17, which came from a
-second reading of the architecture plan, from probes on the landed template
-and from the reviews of the changed plan. Each finding has a short
+review, R1 to R12, and of the findings S1 to S11 and S15 to S19, which came
+from a second reading of the architecture plan, from probes on the landed
+template and from the reviews of the changed plan. Each finding has a short
 section that gives the failing case, the severity, the fix, the status and
 the test or run that covers it.
 
@@ -28,8 +28,9 @@ tests/cases/ to confirm the 16-track row, and ``make floorplans`` runs
 signoff's drc and abutment on it and on the lsup_x1 floorplan through
 tests/cases/floorplans.toml. The four cells are characterised at both
 corners, and logic, liberty, arcs and rebuilt pass on their Liberty files and
-Verilog models. lsup_x1 has its hold and cold benches (doc/benches.rst) and
-its feedback fault. The supply connection for users of the views
+Verilog models. lsup_x1 was redrawn at 22 sites with a 0.7 um pair and a
+1.2/3.0 um output stage, and has its hold, cold and toggle benches
+(doc/benches.rst) and its feedback fault. The supply connection for users of the views
 (block/supplies.tcl) and the supply check (checks/supply.tcl) exist with
 their tests. No hardening deck, template check or block exists yet.
 
@@ -56,9 +57,10 @@ R1. Ringed PMOS pair in the VDD band
        fingers, two for each transistor, in a closed ntap1 ring whose top
        segment is the VDD edge tap.
    * - Covered by
-     - ``signoff run signoff/mostrand.toml`` at 4f28f34, whose drc and
-       abutment passed on lsup_x1 with its ring beside tap, fill and inv_x1
-       in every flip, and ``make floorplans`` on the lsup_x1 floorplan.
+     - ``signoff run signoff/mostrand.toml`` on the views of 2195bf3, whose
+       drc and abutment passed on lsup_x1 with its ring beside tap, fill and
+       inv_x1 in every flip, and ``make floorplans`` on the lsup_x1
+       floorplan.
 
 R2. Well of lsdn_x1's thick-oxide PMOS
 ======================================
@@ -219,12 +221,15 @@ R7. Ends of the search ranges
        drain diffusion is struck from the node to VSS, and a node with P+
        drain diffusion from its NWell net into the node.
    * - Status
-     - Not built yet.
+     - Covered for the toggle bench (benches/toggle.tcl). The critical-charge
+       search and the toggle run on inv_x1 are not built yet.
    * - Covered by
-     - Not built yet. Tests of the toggle search and of the critical-charge
-       search, each with a case beyond either end of its range, are to run in
-       ``make test``. They are held under plan:bench:toggle,
-       plan:bench:toggle_inv and plan:bench:seu_isolo_x1.
+     - toggle-2.1 holds the search to 14 runs with the top of the range
+       first, and toggle-2.2 to a cell inside the window at 20 Gbit/s and one
+       outside at 10 Mbit/s, neither of which gives a rate. toggle-1.4 and
+       toggle-1.5 put a run with 7 crossings or none outside the window. The
+       critical-charge search is held under plan:bench:seu_isolo_x1 and the
+       inverter's toggle run under plan:bench:toggle_inv.
 
 R8. Cross-check of the toggle rate
 ==================================
@@ -245,13 +250,16 @@ R8. Cross-check of the toggle rate
        less the delay difference over twice the bit time. For sg13g2_LevelUp
        both the prediction and the simulation give 49.43 %. The rate is
        compared with a fixed sweep of 16 rates, which must bracket the
-       bisection result within one sweep step.
+       bisection result within one sweep step. S16 later replaced the
+       balanced input of the duty comparison with an unequal one.
    * - Status
-     - Not built yet.
+     - Covered on lsup_x1.
    * - Covered by
-     - Not built yet. The toggle bench's own test is held under
-       plan:bench:toggle. The rate itself is judged by the specification row
-       toggle_rate, held under mostrand:spec:toggle_rate.
+     - toggle-2.3 runs the sweep of 16 rates and the bisection on the
+       extracted lsup_x1 at the slow corner, and toggle-3.1 the duty
+       comparison of S16. The rate of lsup_x4 is judged by the
+       specification row toggle_rate, held under mostrand:spec:toggle_rate
+       until lsup_x4 is drawn.
 
 R9. Tap distance at the row starts
 ==================================
@@ -714,10 +722,11 @@ S6. Toggle window with a partial swing
        each of the last 8 periods counts as outside the window. For the same
        case the rate falls to 852 Mbit/s.
    * - Status
-     - Not built yet.
+     - Covered.
    * - Covered by
-     - Not built yet. The toggle bench and its test with a partial-swing
-       case are held under plan:bench:toggle.
+     - toggle-1.2 and toggle-1.3 put a run whose output stops at 89.9 % of
+       VDD, or at 10.1 %, in one of the last 8 periods outside the window,
+       and runs at 90.1 % and 9.9 % inside.
 
 S7. Up-shifter current with VDDL off for long
 =============================================
@@ -741,12 +750,13 @@ S7. Up-shifter current with VDDL off for long
        operating point in each latch state at tt, ss, sf, fs and ff, 125 C,
        VDD 3.0 V and 3.6 V.
    * - Status
-     - Covered for lsup_x1. It held both states at all 20 points with at
-       most 1.465 nA from VDD (ff, VDD 3.6 V, q high). The stretch row of
-       1 nA is missed and stands in signoff/pending.
+     - Covered for lsup_x1. The redrawn cell held both states at all 20
+       points with at most 2.039 nA from VDD (ff, VDD 3.6 V, q high). The
+       stretch row of 1 nA is missed and stands in signoff/pending.
    * - Covered by
      - The spec rows hold_lsup_x1 and hold_idd_lsup_x1, judged by signoff on
-       the bench hold_lsup_x1 (benches/hold.tcl) at 4f28f34. bench-5.1
+       the bench hold_lsup_x1 (benches/hold.tcl) on the views of 2195bf3.
+       bench-5.1
        compares one of its currents with the sum of the off currents on the
        leakage path and fails outside 0.8 to 1.25 times that sum, so a
        factor of 2 lies well outside it. bench-6.1 runs the whole bench on
@@ -856,6 +866,67 @@ S11. NMOS zone and the VSS edge strip
        drawn as 2.6 um fingers. The template check is held under
        plan:check:template.
 
+S15. Step delays as the latch's target
+======================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The 27-site lsup_x1 fell about twice as slowly as it rose, and kept a
+       1010 pattern within 45 to 55 % only to 248 Mbit/s at 10 fF. A review
+       probe that skewed its output stage to 1.2/7.0 um balanced the step
+       delays within 15 ps at the slow corner, but the rising edge slowed
+       from 0.57 to 1.08 ns, the duty cycle at 640 Mbit/s was 58 % and at
+       1.1 Gbit/s the output no longer swung.
+   * - Severity
+     - Medium.
+   * - Fix
+     - The targets are the toggle bench's own figures. lsup_x1 into 10 fF
+       keeps the window to at least 640 Mbit/s at the slow corner, with 47 to
+       53 % at 640 Mbit/s there as a stretch, and 48 to 52 % at 160 Mbit/s at
+       typ, slow and both cold points. q_n's wiring was cut and kept away
+       from q, the pair's PMOS widened to 0.7 um and the output stage skewed
+       to 1.2/3.0 um, a ratio of 2.5.
+   * - Status
+     - Covered for lsup_x1. ``signoff run signoff/mostrand.toml`` on the views
+       of 2195bf3 gave 1027 Mbit/s at the slow corner, 50.10 % at
+       640 Mbit/s there, and 48.96 to 50.39 % at 160 Mbit/s over the four
+       points. lsup_x4 is not drawn yet.
+   * - Covered by
+     - The spec rows toggle_rate_lsup_x1, toggle_duty_640_lsup_x1 (stretch),
+       toggle_duty_160_lsup_x1 and toggle_duty_160_cold_lsup_x1, judged by
+       signoff on the benches toggle_lsup_x1 and toggle_cold_lsup_x1. lsup_x4
+       is held under mostrand:spec:toggle_rate.
+
+S16. Duty comparison on a balanced cell
+=======================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - With a delay difference of 90 ps or less, the deviation predicted at
+       160 Mbit/s from a balanced input is at most 0.72 points against a
+       tolerance of 0.5 points. A bench that doubled the deviation or
+       swapped the edges would then pass, for example 49.76 % or 50.12 %
+       against 49.88 %.
+   * - Severity
+     - Medium.
+   * - Fix
+     - The comparison drives A with a known unequal duty cycle, 6.55 ns high
+       and 5.95 ns low, and predicts Y's duty cycle as A's plus the fall
+       delay less the rise delay, over the period.
+   * - Status
+     - Covered.
+   * - Covered by
+     - toggle-3.1, at the typical corner with the typical Liberty's delays at
+       A's own slews and 10 fF. On the views of 2195bf3 it gave 52.79 %
+       against 53.11 % predicted. A doubled deviation (about 55.6 %) or
+       swapped edges (about 47.2 %) lie outside its 0.5 points.
+
 S17. Supply check on its own must-pass block
 ============================================
 
@@ -889,3 +960,52 @@ S17. Supply check on its own must-pass block
        or empty database). supply-1.4 holds the README's snippet to
        block/supplies.tcl. The full demonstrator is held under
        plan:block:demo.
+
+S18. A latch settled after its block and study
+==============================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - Deriving lsup_x1 from lsup_x4 at build step 7 would change its rise
+       delay from 0.57 to 1.08 ns, q_n's critical charge from 58 to 103 fC
+       and Y's from 129 to 855 fC, after steps 5 and 6 had signed off and
+       tabled the old cell.
+   * - Severity
+     - Medium.
+   * - Fix
+     - The latch, the output ratio and q_n's wiring are settled in lsup_x1
+       before the central block is routed and before the hardening study,
+       and lsup_x4 and lsupen_x1 are derived from lsup_x1.
+   * - Status
+     - Covered. lsup_x1 was redrawn before the central block and the
+       hardening study, which are not built yet.
+   * - Covered by
+     - The build order. The block is held under plan:block:central and the
+       study under plan:doc:hardening, and both take lsup_x1 as drawn at
+       2195bf3.
+
+S19. A balance set at one corner
+================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The output stage skewed to balance the step delays within 15 ps at
+       the slow corner left 99 ps at typ and -200 ps at sf, -40 C, VDD 3.6 V.
+   * - Severity
+     - Low.
+   * - Fix
+     - The duty target at 160 Mbit/s holds at typ, slow and both cold
+       points, and the toggle bench prints it at each.
+   * - Status
+     - Covered. The cold points lie nearest their limit (48.96 % at sf,
+       -40 C on the views of 2195bf3), and the output NMOS was chosen at
+       3.0 um rather than 3.6 um for that reason (doc/benches.rst).
+   * - Covered by
+     - The spec rows toggle_duty_160_lsup_x1 at typ and slow and
+       toggle_duty_160_cold_lsup_x1 at sf and ss, -40 C.

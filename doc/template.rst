@@ -142,6 +142,14 @@ width, and its top segment ends at least 0.62 um (NW.f1) below the band's
 lower edge, so it reaches 3.62 um at most. Signals leave either ring over the
 segment that faces the other, where the ring carries no Metal1.
 
+A ptap1 ring's side segment may run on the cell's side edge, as the keeper
+ring of lsup_x1 does. It then merges with a neighbour's ring or VSS edge tap,
+which are on VSS as well. Its contacts keep 0.17 um inside the edge, so that
+those of a mirrored neighbour keep Cnt.b, and its bottom segment starts on a
+site boundary, where an edge tap of the row below either meets it or keeps
+Act.b from it. signoff's abutment check runs lsup_x1 beside every cell in
+every flip.
+
 ThickGateOx
 -----------
 

@@ -107,7 +107,7 @@ make test
 |---|---|
 | `make mag` | draws every cell in Magic in batch and adds ThickGateOx, writing the .mag and the GDS to build/ |
 | `make lef` | writes build/lef/mostrand.lef and build/lef/site.lef |
-| `make extract` | runs `signoff extract`, which writes the netlist of each cell to build/extracted/ |
+| `make extract` | runs `signoff extract`, which writes the netlist of each cell and of the toggle bench's driver, the kit's sg13g2_buf_1, to build/extracted/ |
 | `make lib` | characterises every cell in ngspice at both corners and writes the Liberty files to build/lib/ |
 | `make verilog` | writes each cell's Verilog model with its specify block from the typical Liberty to build/verilog/ |
 | `make floorplans` | runs signoff's drc and abutment on the device floorplans of lsup_x1 and lsdn_x1 in tests/cases/ |
@@ -116,11 +116,11 @@ make test
 
 signoff reads the GDS in build/gds/ and never the .mag. ThickGateOx over the whole cell is added to the GDS after Magic writes it (cells/oxide.py), so a layout taken from the .mag has gaps in ThickGateOx. doc/template.rst gives the reason.
 
-lsup_x1 holds its state with VDDL off. Its thick-oxide PMOS pair restores the high latch node and a keeper pair of thick-oxide NMOS holds the low one, each pair in a closed guard ring, so the cell keeps Y while the 1.2 V core is powered down and draws at most 1.5 nA from VDD at 125 C (doc/benches.rst). Its A pin swings to VDDL and its Y pin to VDD.
+lsup_x1 holds its state with VDDL off. Its thick-oxide PMOS pair restores the high latch node and a keeper pair of thick-oxide NMOS holds the low one, each pair in a closed guard ring, so the cell keeps Y while the 1.2 V core is powered down and draws at most 2.1 nA from VDD at 125 C (doc/benches.rst). Into 10 fF it keeps a 1010 pattern within 45 to 55 % duty cycle up to about 1 Gbit/s at the slow corner. Its A pin swings to VDDL and its Y pin to VDD.
 
 The Liberty files in lib/ are characterised on the extracted netlists at the two corners of the specification, typical (tt, 3.3 V, 1.2 V, 25 C) and slow (ss, 3.0 V, 1.08 V, 125 C). doc/characterisation.rst gives their thresholds, grid and definitions.
 
-The benches hold_lsup_x1 and cold_lsup_x1 (benches/) run inside `signoff run` on the extracted lsup_x1. The first holds it with VDDL off at five process corners, the second switches it at the cold contention points. doc/benches.rst describes them and gives their figures.
+The benches hold_lsup_x1, cold_lsup_x1, toggle_lsup_x1 and toggle_cold_lsup_x1 (benches/) run inside `signoff run` on the extracted lsup_x1. The first holds it with VDDL off at five process corners, and the second switches it at the cold contention points. The toggle benches drive it from the kit's sg13g2_buf_1 on VDDL, which `make extract` also extracts, and measure its duty cycle and the highest rate of a 1010 pattern. doc/benches.rst describes them and gives their figures.
 
 A cell's build stops, naming the cell, on any error that Magic prints while it draws or writes the cell, and no GDS is left behind.
 
