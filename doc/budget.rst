@@ -10,13 +10,13 @@ script prints each stage's wall time at its end.
 Measured stages
 ---------------
 
-The latest two-core run was made at commit 3da376f on an eight-core machine,
+The latest two-core run was made at commit bcf70d9 on an eight-core machine,
 restricted to cores 0 and 1 with ``taskset -c 0,1`` so that ``nproc`` gave 2
-and every stage ran with two jobs. The run at 4f28f34, made the same way, is
-kept beside it for comparison. The stages took about half as long at
-3da376f as at 4f28f34, although none of them did less work, so the two
-columns differ by more than the change between them. Neither run was
-repeated, and the spread between runs on this machine is not known.
+and every stage ran with two jobs. The run at 3da376f, made the same way, is
+kept beside it for comparison. Neither run was repeated, and the spread
+between runs on this machine is not known. An earlier run at 4f28f34 took
+about twice as long as the one at 3da376f for the same work, so a difference
+of that size between two single runs says little.
 
 .. list-table::
    :header-rows: 1
@@ -24,26 +24,29 @@ repeated, and the spread between runs on this machine is not known.
 
    * - Stage
      - Budget on 2 cores
+     - 2 cores at bcf70d9
      - 2 cores at 3da376f
-     - 2 cores at 4f28f34
-     - What ran at 3da376f
+     - What ran at bcf70d9
    * - Installs and ``make test``
      - 5 min
+     - 123 s
      - 48 s
-     - 81 s
-     - apt installs (4 s), the extraction that the tests read, and 283
-       tcltest cases in ten files, run as many files at a time as there are
-       cores. The cases include whole runs of the hold and cold benches on
-       the extracted lsup_x1 and nine OpenROAD runs for the supply check
+     - apt installs (4 s), the extraction that the tests read, and 302
+       tcltest cases in eleven files, run as many files at a time as there
+       are cores. The cases include whole runs of the hold, cold and toggle
+       benches on the extracted lsup_x1, the toggle bench's sweep of 16
+       rates and its bisection at the slow corner, and nine OpenROAD runs
+       for the supply check
    * - Cells, LEF, extraction
      - 3 min
-     - 2 s
      - 3 s
-     - ``make mag lef extract`` for tap, fill, inv_x1 and lsup_x1
+     - 2 s
+     - ``make mag lef extract`` for tap, fill, inv_x1 and lsup_x1, and the
+       extraction of the kit's sg13g2_buf_1
    * - Characterisation, two corners
      - 10 min
+     - 53 s
      - 30 s
-     - 68 s
      - ``make lib verilog`` for the four cells
    * - Block place and route, GDS
      - 5 min
@@ -52,23 +55,25 @@ repeated, and the spread between runs on this machine is not known.
      - no block yet
    * - ``signoff run`` with benches and faults
      - 30 min
+     - 80 s
      - 28 s
-     - 54 s
      - drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock,
-       rebuilt and spec on four cells, with the benches hold_lsup_x1 and
-       cold_lsup_x1 and the fault lsup_feedback_cut
+       rebuilt and spec on four cells, with the benches hold_lsup_x1,
+       cold_lsup_x1, toggle_lsup_x1 and toggle_cold_lsup_x1 and the fault
+       lsup_feedback_cut
    * - CI in all
      - 53 min planned, 60 min limit
+     - 259 s
      - 108 s
-     - 206 s
      -
 
-The benches add little. signoff runs each ``no_corners`` bench once at each
-of its two corners, with the same figures, so each bench runs twice. A
-separate ``signoff run signoff/mostrand.toml --only spec`` under the same
-``taskset`` took 8.3 s, and hold_lsup_x1 and cold_lsup_x1 took 4.6 s and
-4.1 s each on one core when run alone. The fault lsup_feedback_cut took 5 s,
-because it redraws one cell and runs lvs on it.
+The toggle bench is the largest of the benches so far. At each corner it
+makes 2 runs for its duty figures and 14 for its rate, and the 14 run one
+after another because each depends on the last. The spec check took 76 s of
+the signoff stage at bcf70d9. signoff runs each ``no_corners`` bench once at
+each of its two corners, with the same figures, so hold_lsup_x1,
+cold_lsup_x1 and toggle_cold_lsup_x1 each run twice. The fault
+lsup_feedback_cut took 3 s, because it redraws one cell and runs lvs on it.
 
 The figures cover only what exists today. The block, most benches and most
 faults are still to come, so the measured total says nothing yet about the
