@@ -7,7 +7,7 @@ DRIVERS := sg13g2_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
-.PHONY: all mag lef extract lib verilog signoff test floorplans update kit clean
+.PHONY: all mag lef extract lib verilog harden signoff test floorplans update kit clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -44,7 +44,18 @@ lib: extract lef
 verilog: lib
 	tclsh char/specify.tcl $(CELLS)
 
-signoff: mag lef extract lib verilog
+# The hardening deck runs on every cell each time and writes
+# build/harden/CELL.json. It has no file target, because a report left by a
+# failed run must not count as up to date.
+harden: mag
+	@if [ -z "$(PYTHON_EXE)" ]; then \
+	  echo "PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 1; fi
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON_EXE) checks/harden.py $$cell build/gds/$$cell.gds cells/$$cell/$$cell.cdl \
+	    build/harden/$$cell.json || status=1; \
+	done; exit $$status
+
+signoff: mag lef extract lib verilog harden
 	signoff run $(CONFIG)
 
 update: lef verilog

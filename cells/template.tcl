@@ -63,6 +63,13 @@ proc template::pin {name layer x1 y1 x2 y2 {use signal} {class input}} {
     port class $class
 }
 
+# A label on an inner net, which names the net in the hardening deck's
+# report. It must lie on paint of that net.
+proc template::net_label {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.1 0 0 0 c $layer
+}
+
 proc template::begin {name sites {class CORE}} {
     variable cell
     variable site_name

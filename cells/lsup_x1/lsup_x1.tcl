@@ -242,5 +242,10 @@ proc lsup_x1 {} {
     template::rect metal1 [- $right_source 0.08] $source_bottom [+ $side 0.08] [+ $source_bottom 0.16]
     template::rect metal1 [- $side 0.08] [- $ring_top 0.10] [+ $side 0.08] [+ $source_bottom 0.16]
 
+    # inner nets named as in the schematic
+    template::net_label a_n metal1 1.875 2.00
+    template::net_label q metal1 $q_x 2.60
+    template::net_label q_n metal1 $q_n_x 2.60
+
     template::finish
 }
