@@ -32,7 +32,8 @@ Verilog models. lsup_x1 was redrawn at 22 sites with a 0.7 um pair and a
 1.2/3.0 um output stage, and has its hold, cold and toggle benches
 (doc/benches.rst) and its feedback fault. The supply connection for users of the views
 (block/supplies.tcl) and the supply check (checks/supply.tcl) exist with
-their tests. No hardening deck, template check or block exists yet.
+their tests. The hardening deck (checks/harden.py) holds every cell to the
+project's ring and spacing rules. No template check or block exists yet.
 
 R1. Ringed PMOS pair in the VDD band
 ====================================
@@ -60,7 +61,12 @@ R1. Ringed PMOS pair in the VDD band
      - ``signoff run signoff/mostrand.toml`` on the views of 2195bf3, whose
        drc and abutment passed on lsup_x1 with its ring beside tap, fill and
        inv_x1 in every flip, and ``make floorplans`` on the lsup_x1
-       floorplan.
+       floorplan. That the ring is closed is held by the hardening deck
+       (doc/hardening.rst) in ``make harden``. harden-1.1 to harden-1.3 hold
+       the deck to a closed ring, the same ring less one segment and a ring
+       of the wrong tap type, harden-4.2 finds lsup_x1's pair in a closed
+       ntap1 ring, and the fault lsup_ring_segment, which removes the ring's
+       bottom segment, is caught by the deck in signoff's faults check.
 
 R2. Well of lsdn_x1's thick-oxide PMOS
 ======================================
