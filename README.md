@@ -2,7 +2,7 @@
 
 mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter and one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off.
 
-Status: in the clean-clone CI run at bcf70d9, tap, fill, inv_x1 and lsup_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, lsup_x1 meets its hold, cold contention and toggle rows, and its planted feedback fault is caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other eight cells, the routed block, the hardening deck, the template check and the critical-charge and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
+Status: in the clean-clone CI run at 08aa34e, tap, fill, inv_x1 and lsup_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml` and the project's hardening deck, lsup_x1 meets its hold, cold contention and toggle rows, and its planted feedback and ring faults are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other eight cells, the routed block, the template check and the critical-charge and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
 
 Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device generators. The cells share the site `mostrand_hv`, 0.48 um wide and 6.72 um high. VDD (3.3 V) and VSS are Metal1 rails on the top and bottom edges, and VDDL (1.2 V) is a Metal2 rail that runs through every cell.
 
