@@ -32,30 +32,41 @@ proc cold::edges {} {
     return $edges
 }
 
-proc cold::deck {cell netlist header process data} {
+# the contention points, each a dict of name, process, temp, vdd and vddl
+proc cold::points {} {
+    variable processes
     variable temp
     variable vdd
     variable vddl
+    return [lmap process $processes {
+        dict create name $process process $process temp $temp vdd $vdd vddl $vddl
+    }]
+}
+
+# One run of A's two edges at a point. A swings to the point's supply
+# named by input, and seed gives node and level pairs for .nodeset.
+proc cold::deck {cell netlist header point input seed data} {
     variable load_ff
     variable step
     variable ramp
+    dict with point {}
+    set swing [dict get $point $input]
     set lines [list "$cell switched both ways, $process, $temp C, VDD $vdd V, VDDL $vddl V"]
     lappend lines {*}[bench::header $header $process $temp]
     lappend lines ".include $netlist"
     lappend lines "vsupply_vdd vdd 0 $vdd" "vsupply_vddl vddl 0 $vddl" "vsupply_vss vss 0 0"
     set wave {0 0}
     foreach edge [edges] {
-        set from [expr {[dict get $edge edge] eq "rise" ? 0 : $vddl}]
-        set to [expr {[dict get $edge edge] eq "rise" ? $vddl : 0}]
+        set from [expr {[dict get $edge edge] eq "rise" ? 0 : $swing}]
+        set to [expr {[dict get $edge edge] eq "rise" ? $swing : 0}]
         lappend wave [dict get $edge start]n $from [expr {[dict get $edge start] + $ramp}]n $to
     }
     lappend lines "vpin_a a 0 pwl($wave)"
     lappend lines "cload y 0 ${load_ff}f"
     lappend lines [bench::instance xcell $cell $netlist [dict create A a Y y VDD vdd VDDL vddl VSS vss]]
-
-    # A cell too weak to pull its latch over can also settle at DC between
-    # the states, so the start is seeded with the state that A at 0 drives.
-    lappend lines ".nodeset v(xcell.q)=0 v(xcell.q_n)=$vdd"
+    if {[llength $seed] > 0} {
+        lappend lines ".nodeset [join [lmap {node level} $seed {string cat "v(xcell.$node)=$level"}]]"
+    }
     lappend lines ".option method=gear reltol=1e-4"
     lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     lappend lines "tran ${step}n [dict get [lindex [edges] end] end]n 0 ${step}n"
@@ -127,11 +138,15 @@ proc cold::settled {times values from to rail supply band} {
 # Each edge with the time Y took to settle at its rail after the 50 %
 # point of A, empty when it did not, and whether the edge passed. An edge
 # passes only when Y also stood at the other rail as the edge began, so
-# that an output already at its rail is no proof of switching.
-proc cold::judge {waveform} {
+# that an output already at its rail is no proof of switching. Y's supply
+# is VDD unless another is given.
+proc cold::judge {waveform {supply ""}} {
     variable vdd
     variable band
     variable window
+    if {$supply eq ""} {
+        set supply $vdd
+    }
     set times [dict get $waveform time]
     set values [dict get $waveform y]
     set results {}
@@ -143,8 +158,8 @@ proc cold::judge {waveform} {
         if {$index < 0} {
             error "no waveform point at or before the [dict get $edge edge] edge at $start ns"
         }
-        set started [bench::at_rail [lindex $values $index] $other $vdd $band]
-        set time [settled $times $values [dict get $edge middle] [dict get $edge end] $rail $vdd $band]
+        set started [bench::at_rail [lindex $values $index] $other $supply $band]
+        set time [settled $times $values [dict get $edge middle] [dict get $edge end] $rail $supply $band]
         set settle [expr {$time eq "" ? "" : $time - [dict get $edge middle]}]
         lappend results [dict merge $edge [dict create started $started settle $settle \
             ok [expr {$started && $settle ne "" && $settle <= $window}]]]
@@ -156,28 +171,31 @@ proc cold::full_swing {results} {
     return [bench::all $results ok edge]
 }
 
-proc cold::simulate {cell inputs processes} {
+# Each point's edges judged against Y's supply, named by output, by the
+# point's name. The run of a point is named prefix_NAME.
+proc cold::simulate {cell inputs points prefix input output seed} {
     set folder [dict get $inputs folder]
     set jobs {}
-    set data {}
-    foreach process $processes {
-        dict set data $process [file join $folder cold_$process.data]
-        file delete [dict get $data $process]
-        lappend jobs cold_$process [deck $cell [dict get $inputs netlist] [dict get $inputs header] \
-            $process [dict get $data $process]]
+    foreach point $points {
+        set name ${prefix}_[dict get $point name]
+        set data [file join $folder $name.data]
+        file delete $data
+        lappend jobs $name [deck $cell [dict get $inputs netlist] [dict get $inputs header] \
+            $point $input $seed $data]
     }
     set logs [bench::run [file join $folder runs] $jobs]
     set results {}
-    foreach process $processes {
-        bench::results $logs cold_$process run {1} {}
-        set path [dict get $data $process]
-        if {![file readable $path]} {
-            error "run cold_$process wrote no waveform $path"
+    foreach point $points {
+        set name ${prefix}_[dict get $point name]
+        bench::results $logs $name run {1} {}
+        set data [file join $folder $name.data]
+        if {![file readable $data]} {
+            error "run $name wrote no waveform $data"
         }
-        if {[catch {waveform [char::read_file $path]} waveform]} {
-            error "$path: $waveform"
+        if {[catch {waveform [char::read_file $data]} waveform]} {
+            error "$data: $waveform"
         }
-        dict set results $process [judge $waveform]
+        dict set results [dict get $point name] [judge $waveform [dict get $point $output]]
     }
     return $results
 }
@@ -207,6 +225,10 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         if {[llength $argv] != 1} {
             error "usage: tclsh benches/cold.tcl CELL"
         }
-        cold::report [cold::simulate [lindex $argv 0] [bench::inputs] $cold::processes]
+        # A cell too weak to pull its latch over can also settle at DC
+        # between the states, so the start is seeded with the state that A
+        # at 0 drives.
+        cold::report [cold::simulate [lindex $argv 0] [bench::inputs] [cold::points] cold vddl vdd \
+            [list q 0 q_n $cold::vdd]]
     }
 }

@@ -47,9 +47,7 @@ proc toggle::corner_point {} {
 
 # the contention points of benches/cold.tcl
 proc toggle::cold_points {} {
-    return [lmap process $cold::processes {
-        dict create name cold_$process process $process temp $cold::temp vdd $cold::vdd vddl $cold::vddl
-    }]
+    return [lmap point [cold::points] {dict set point name cold_[dict get $point name]}]
 }
 
 proc toggle::describe {point} {

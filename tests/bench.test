@@ -13,6 +13,7 @@ namespace eval bench_cases {
 
 source [file join $bench_cases::root benches hold.tcl]
 source [file join $bench_cases::root benches cold.tcl]
+source [file join $bench_cases::root benches contend.tcl]
 
 proc bench_cases::case {name} {
     variable cases
@@ -200,9 +201,9 @@ test bench-2.4 {a cell with other ports than the shifter's fails} -body {
     set message
 } -match glob -result {lsup_x1 in * has the ports (A Y VDD VSS), not (A Y VDD VDDL VSS)}
 
-test bench-2.5 {either bench with a missing netlist exits with an error} -body {
+test bench-2.5 {each bench with a missing netlist exits with an error} -body {
     set results {}
-    foreach bench {hold cold} {
+    foreach bench {hold cold contend} {
         set folder [file join $bench_cases::output missing_$bench]
         file mkdir $folder
         lassign [common::run $folder env SIGNOFF_HEADER=[file join $bench_cases::cases header_typ.txt] \
@@ -211,7 +212,7 @@ test bench-2.5 {either bench with a missing netlist exits with an error} -body {
         lappend results $status [string match "*no netlist*no_such.spice*" $errors]
     }
     set results
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test bench-2.6 {a bench run outside signoff without its header exits with an error} -body {
     set folder [file join $bench_cases::output no_header]
@@ -304,6 +305,31 @@ test bench-4.8 {A's 50 % points lie halfway up its 0.1 ns ramps, at 1.05 and 26.
         format "%s %.3f %.3f %.3f" [dict get $edge edge] [dict get $edge start] [dict get $edge middle] [dict get $edge end]
     }
 } -result {{rise 1.000 1.050 26.000} {fall 26.000 26.050 51.000}}
+
+# contention of a down-shifter
+
+test bench-7.1 {the down-shifter's contention points are sf and ss hot with VDDL high, and fs cold with VDDL low} -body {
+    lmap point $contend::points {
+        dict with point {}
+        list $name $process $temp $vdd $vddl
+    }
+} -result {{sf_hot sf 125 3.0 1.32} {ss_hot ss 125 3.0 1.32} {fs_cold fs -40 3.6 1.08}}
+
+test bench-7.2 {Y is judged against VDDL: 90.1 % of 1.32 V settles, and at 89.9 % neither edge passes} -body {
+    lmap top {1.1893 1.1867} {
+        set text [bench_cases::table [list 0 0.0 1.0 0.0 1.2 $top 26.0 $top 26.2 0.0 51.0 0.0]]
+        lmap result [cold::judge [cold::waveform $text] 1.32] {dict get $result ok}
+    }
+} -result {{1 1} {0 0}}
+
+test bench-7.3 {a down-shifter's A swings to VDD without a seed, and an up-shifter's to VDDL with q and q_n seeded} -body {
+    set netlist $bench_cases::extracted
+    set header [bench_cases::header]
+    set down [cold::deck lsup_x1 $netlist $header [lindex $contend::points 0] vdd {} run.data]
+    set up [cold::deck lsup_x1 $netlist $header [lindex [cold::points] 0] vddl {q 0 q_n 3.6} run.data]
+    list [lindex [regexp -inline {pwl\([^)]*\)} $down] 0] [regexp -all {\.nodeset} $down] \
+        [lindex [regexp -inline {pwl\([^)]*\)} $up] 0] [regexp -inline -line {^\.nodeset.*$} $up]
+} -result {{pwl(0 0 1n 0 1.1n 3.0 26n 3.0 26.1n 0)} 0 {pwl(0 0 1n 0 1.1n 1.08 26n 1.08 26.1n 0)} {{.nodeset v(xcell.q)=0 v(xcell.q_n)=3.6}}}
 
 # against a hand calculation
 
