@@ -19,3 +19,10 @@ cell lsup_x1 {
     output Y VDD {A}
     level_shifter LH
 }
+
+cell isolo_x1 {
+    input A VDD
+    input ISO VDD
+    output Y VDD {A&!ISO}
+    isolation ISO
+}

@@ -1,6 +1,6 @@
 # mostrand
 
-mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter and one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off.
+mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter, one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off, and the isolation cell isolo_x1, which clamps its output low while ISO is high.
 
 Status: in the clean-clone CI run at 08aa34e, tap, fill, inv_x1 and lsup_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml` and the project's hardening deck, lsup_x1 meets its hold, cold contention and toggle rows, and its planted feedback and ring faults are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other eight cells, the routed block, the template check and the critical-charge and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
 
@@ -23,7 +23,7 @@ Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device g
 | lsupen_x1 | `Y = A & EN`, level shifter up with enable | VDDL for A, VDD for EN | VDD |
 | lsup_x4 | `Y = A`, level shifter up for the serial lane | VDDL | VDD |
 
-tap, fill, inv_x1 and lsup_x1 are drawn and characterised so far. The other cells stand in signoff/pending until they land.
+tap, fill, inv_x1, lsup_x1 and isolo_x1 are drawn and characterised so far. The other cells stand in signoff/pending until they land.
 
 ## Using the views
 
