@@ -144,11 +144,11 @@ test harden-3.6 {a call without its four arguments fails} -body {
 # the library
 
 test harden-4.1 {every cell of the library passes} -body {
-    lmap cell {tap fill inv_x1 lsup_x1} {
+    lmap cell {tap fill inv_x1 lsup_x1 isolo_x1} {
         lassign [harden_cases::built $cell] status lines result
         list $cell $status [dict get $result verdict]
     }
-} -result {{tap 0 pass} {fill 0 pass} {inv_x1 0 pass} {lsup_x1 0 pass}}
+} -result {{tap 0 pass} {fill 0 pass} {inv_x1 0 pass} {lsup_x1 0 pass} {isolo_x1 0 pass}}
 
 test harden-4.2 {lsup_x1 holds its PMOS pair in an ntap1 ring and its keeper pair in a ptap1 ring} -body {
     lassign [harden_cases::built lsup_x1] status lines result
@@ -185,6 +185,22 @@ test harden-4.3 {lsup_x1's q to q_n spacing equals two contact steps and a gate 
     }
     list [expr {abs($measured - $expected) < 0.001}] [format "%.3f um against %.3f um" $measured $expected]
 } -match glob -result {1 *}
+
+# A and ISO drive gates only, so nand and Y are the one pair of
+# opposite sense with diffusion on both nodes.
+test harden-4.4 {isolo_x1's inner nets carry their schematic names, and nand keeps 1.0 um from Y} -body {
+    lassign [harden_cases::built isolo_x1] status lines result
+    set inverters [lmap inverter [dict get $result inverters] {
+        list [dict get $inverter input] [dict get $inverter output]
+    }]
+    set spacings {}
+    foreach entry [dict get $result spacings] {
+        set spacing [dict get $entry spacing_um]
+        lappend spacings [dict get $entry nodes] \
+            [expr {$spacing eq "null" ? "none" : $spacing >= 1.0}]
+    }
+    list $inverters $spacings
+} -result {{{A nand} {ISO iso_n} {nand Y}} {{A nand} none {ISO iso_n} none {Y nand} 1}}
 
 file delete -force $harden_cases::output
 cleanupTests
