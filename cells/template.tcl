@@ -19,6 +19,14 @@ namespace eval template {
     variable island_side  0.90
     variable island_finger 0.30
 
+    # the taller island of a cell whose island holds a ringed thin pair, and
+    # that cell's band
+    variable tall_island_top  2.94
+    variable tall_island_side 1.25
+    variable tall_band_bottom 4.74
+    variable thin_ring_inset  0.24
+    variable thin_ring_finger 0.30
+
     # edge strips and the taps that may straddle them
     variable vdd_strip    0.60
     variable vss_strip    0.36
@@ -40,6 +48,8 @@ namespace eval template {
     variable tracks       16
 
     variable width 0
+    variable band_drawn ""
+    variable tall_islands {}
     variable cutouts {}
     variable pins {}
     variable cell ""
@@ -78,6 +88,8 @@ proc template::begin {name sites {class CORE}} {
     variable width
     variable cutouts
     variable pins
+    variable band_drawn
+    variable tall_islands
 
     if {![string is integer -strict $sites] || $sites < 1} {
         error "width must be a whole number of sites, got '$sites'"
@@ -86,6 +98,8 @@ proc template::begin {name sites {class CORE}} {
     set width [expr {$sites * $site_width}]
     set cutouts {}
     set pins {}
+    set band_drawn ""
+    set tall_islands {}
 
     load $cell -silent
     units microns
@@ -122,12 +136,22 @@ proc template::rails {} {
     pin VDDL metal2 0 [- $vddl_y $half] $width [+ $vddl_y $half] power inout
 }
 
-proc template::band {} {
+# The tall band goes with a tall island, which reaches 0.50 um higher than
+# the standard one.
+proc template::band {{variant standard}} {
     variable width
     variable row_height
     variable band_bottom
     variable band_over
-    rect nwell 0 $band_bottom $width [+ $row_height $band_over]
+    variable tall_band_bottom
+    variable band_drawn
+    switch -- $variant {
+        standard { set bottom $band_bottom }
+        tall { set bottom $tall_band_bottom }
+        default { error "band variant '$variant' is neither standard nor tall" }
+    }
+    rect nwell 0 $bottom $width [+ $row_height $band_over]
+    set band_drawn $bottom
 }
 
 proc template::island {x1 x2} {
@@ -139,6 +163,35 @@ proc template::island {x1 x2} {
         error "island $x1 to $x2 lies within $island_side um of a side edge"
     }
     rect nwell $x1 $island_bottom $x2 $island_top
+}
+
+proc template::tall_island {x1 x2} {
+    variable width
+    variable island_bottom
+    variable tall_island_top
+    variable tall_island_side
+    variable tall_band_bottom
+    variable band_drawn
+    variable tall_islands
+    if {$band_drawn eq "" || abs($band_drawn - $tall_band_bottom) > 1e-6} {
+        error "a tall island needs the band from $tall_band_bottom um, drawn by template::band tall"
+    }
+    if {$x1 < $tall_island_side - 1e-6 || $x2 > $width - $tall_island_side + 1e-6} {
+        error "tall island $x1 to $x2 lies within $tall_island_side um of a side edge"
+    }
+    rect nwell $x1 $island_bottom $x2 $tall_island_top
+    lappend tall_islands [list $x1 $x2]
+}
+
+# The lower edge of the band that the cell has drawn, or of the standard
+# band before one is drawn
+proc template::band_start {} {
+    variable band_drawn
+    variable band_bottom
+    if {$band_drawn eq ""} {
+        return $band_bottom
+    }
+    return $band_drawn
 }
 
 # Edge taps straddle the rail edge, so the flipped row beyond lays its own
@@ -191,9 +244,9 @@ proc template::vss_edge_tap {{x1 0} {x2 ""}} {
 proc template::ring {x1 x2 y} {
     variable row_height
     variable edge_tap
-    variable band_bottom
     variable ring_to_band
     set top [- $row_height [/ $edge_tap 2.0]]
+    set band_bottom [band_start]
     if {$y < $band_bottom + $ring_to_band - 1e-6} {
         error "ring at y = $y lies within $ring_to_band um of the band's lower edge"
     }
@@ -215,9 +268,9 @@ proc template::ring {x1 x2 y} {
 # bottom segment keeps inside it (NW.f1 and NW.e1 are both 0.62 um).
 proc template::vss_ring {x1 x2 y} {
     variable edge_tap
-    variable band_bottom
     variable ring_to_band
     set top [+ $y $edge_tap]
+    set band_bottom [band_start]
     if {$top > $band_bottom - $ring_to_band + 1e-6} {
         error "ring top at y = $top lies within $ring_to_band um of the band"
     }
@@ -230,6 +283,53 @@ proc template::vss_ring {x1 x2 y} {
         devices::ptap $xa $half $xb $top [devices::contacts_along $xa [+ $half $edge_tap] $xb $top]
         set middle [expr {$side + $edge_tap / 2.0}]
         rect metal1 [- $middle 0.08] 0 [+ $middle 0.08] [- $top 0.02]
+    }
+}
+
+# A ring of thin ntap1 around a thin PMOS pair in a tall island, from x1 to
+# x2, NW.e inside the island's top and bottom. Its hole holds fingers of
+# thin_ring_finger, centred on the island, whose gate contacts must sit in
+# the hole beside them, because poly cannot cross the ring. Metal1 runs over
+# the side segments up to 0.08 um short of the hole's top, with a contact on
+# the bottom segment at each x given in contacts, and via1 joins each side to
+# the VDDL rail. Signals leave over the top segment, which carries no Metal1.
+proc template::thin_ring {x1 x2 contacts} {
+    variable tall_islands
+    variable island_bottom
+    variable tall_island_top
+    variable thin_ring_inset
+    variable edge_tap
+    variable vddl_y
+    set inside 0
+    foreach island $tall_islands {
+        lassign $island left right
+        if {$x1 >= $left + $thin_ring_inset - 1e-6 && $x2 <= $right - $thin_ring_inset + 1e-6} {
+            set inside 1
+        }
+    }
+    if {!$inside} {
+        error "thin ring $x1 to $x2 does not lie $thin_ring_inset um inside a tall island"
+    }
+
+    set bottom [+ $island_bottom $thin_ring_inset]
+    set top [- $tall_island_top $thin_ring_inset]
+    set bottom_y [+ $bottom [/ $edge_tap 2.0]]
+    devices::lv_ntap $x1 $bottom $x2 [+ $bottom $edge_tap] {}
+    devices::lv_ntap $x1 [- $top $edge_tap] $x2 $top {}
+    foreach x $contacts {
+        devices::lv_ntap $x1 $bottom $x2 [+ $bottom $edge_tap] [list [list $x $bottom_y]]
+    }
+
+    # Magic replaces a diffusion contact under a via, so the side contacts
+    # sit below and above the via to the rail.
+    set above [+ $vddl_y 0.27]
+    set metal_top [- $top $edge_tap 0.08]
+    foreach side [list $x1 [- $x2 $edge_tap]] {
+        set middle [+ $side [/ $edge_tap 2.0]]
+        devices::lv_ntap $side $bottom [+ $side $edge_tap] $top \
+            [list [list $middle $bottom_y] [list $middle $above]]
+        rect metal1 [- $middle 0.08] [+ $bottom 0.02] [+ $middle 0.08] $metal_top
+        devices::via1 $middle $vddl_y
     }
 }
 
@@ -342,12 +442,13 @@ proc template::subckt_ports {path cell} {
 # not be less than the bound.
 proc template::rule_rows {rules} {
     foreach name {site_width row_height rail_width vddl_width band_bottom band_over
-                  island_bottom island_top island_side island_finger vss_strip vdd_strip
+                  island_bottom island_top island_side island_finger tall_island_top
+                  tall_island_side tall_band_bottom thin_ring_inset thin_ring_finger vss_strip vdd_strip
                   edge_tap edge_tap_inset cutout_edge cutout_activ cutout_gate
                   cutout_least oxide_over ring_to_band metal1_pitch tracks} {
         variable $name
     }
-    foreach rule {NW_b1 NW_c1 NW_e1 NW_f1 Act_b TGO_a TGO_b TGO_d TGO_e TGO_f M1_a Mn_a} {
+    foreach rule {NW_b1 NW_c1 NW_e NW_e1 NW_f1 pSD_d1 pSD_i Act_b TGO_a TGO_b TGO_d TGO_e TGO_f M1_a Mn_a} {
         if {![dict exists $rules $rule]} {
             error "the kit's rule table has no $rule"
         }
@@ -359,6 +460,13 @@ proc template::rule_rows {rules} {
     lappend rows [list "island to VSS edge, both rows" [expr {2 * $island_bottom}] NW.b1 [dict get $rules NW_b1]]
     lappend rows [list "island to side edge, both cells" [expr {2 * $island_side}] NW.b1 [dict get $rules NW_b1]]
     lappend rows [list "island over a thick PMOS finger" [expr {($island_top - $island_bottom - $island_finger) / 2.0}] NW.c1 [dict get $rules NW_c1]]
+    lappend rows [list "tall island to its band" [expr {$tall_band_bottom - $tall_island_top}] NW.b1 [dict get $rules NW_b1]]
+    lappend rows [list "tall island to a standard band across a side edge" \
+        [expr {hypot($tall_island_side, $band_bottom - $tall_island_top)}] NW.b1 [dict get $rules NW_b1]]
+    lappend rows [list "thin ring inside a tall island" $thin_ring_inset NW.e [dict get $rules NW_e]]
+    set hole [expr {$tall_island_top - $island_bottom - 2 * ($thin_ring_inset + $edge_tap)}]
+    lappend rows [list "ringed thin finger to its ring" [expr {($hole - $thin_ring_finger) / 2.0}] \
+        pSD.d1+pSD.i [expr {[dict get $rules pSD_d1] + [dict get $rules pSD_i]}]]
     lappend rows [list "VSS edge tap to island" [expr {$island_bottom - $half_tap}] NW.f1 [dict get $rules NW_f1]]
     lappend rows [list "band over the VDD edge tap" [expr {$band_over - $half_tap}] NW.e1 [dict get $rules NW_e1]]
     lappend rows [list "VDD edge tap inset" $edge_tap_inset NW.e1 [dict get $rules NW_e1]]

@@ -96,6 +96,67 @@ Wells
      - 0.36 um to 3.62 um
      - Thick-oxide N+ keeps NW.d1 (0.62 um) from the band and from any island
 
+Taller island
+-------------
+
+A cell whose island holds a ringed pair of thin-oxide PMOS uses a taller
+island and a band that starts higher. lsdn_x1 is such a cell, because its
+keeper and its output PMOS each have the gate on the other's drain, and the
+hardening rules ring such a pair with ntap1 to VDDL. A thin ring needs NW.e
+(0.24 um), the tap (0.30 um), pSD.d1 (0.03 um) and pSD.i (0.30 um) on each
+side of the gate, so a finger of width W needs W + 1.74 um of island, which
+the standard island of 1.54 um cannot hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Item
+     - Value
+     - Set by
+   * - Tall island
+     - y = 0.90 um to 2.94 um
+     - A ringed thin finger of 0.30 um, and the bottom edge of the standard
+       island
+   * - Side margin of a tall island
+     - at least 1.25 um
+     - NW.b1 (1.80 um) to the corner of a neighbour's standard band at the
+       side edge, 1.30 um above the island's top. The corner lies 1.80 um
+       away
+   * - VDD NWell band of the cell
+     - y = 4.74 um to 7.49 um
+     - NW.b1 (1.80 um) above the tall island
+   * - Thin ring
+     - ntap1, segments 0.30 um wide, outer edge 0.24 um inside the island's
+       top and bottom
+     - NW.e
+   * - Ringed thin finger
+     - at most 0.30 um, centred on y = 1.92 um
+     - pSD.d1 and pSD.i (0.33 um) between the gate and the ring
+   * - Thick NMOS above a tall island
+     - N+ from 3.56 um to 4.12 um
+     - NW.d1 (0.62 um) from the island and from the band
+
+``template::band tall`` draws the band of such a cell.
+``template::tall_island`` refuses a margin under 1.25 um and a cell that has
+not drawn the tall band, and ``template::thin_ring`` refuses a ring that does
+not lie 0.24 um inside a tall island. The guard of ``template::ring`` follows
+the band that the cell has drawn, so a band ring in such a cell starts at
+least 5.36 um up.
+
+Poly cannot leave a closed ring, because a gate would form where it crosses
+the tap. The gate contacts of the ringed fingers therefore sit in the ring's
+hole beside the fingers, and their Metal1 leaves over the top segment, which
+carries no Metal1. The side segments carry Metal1 and a via to the VDDL rail,
+and the bottom segment carries a contact under each source that the cell
+names. The Metal1 of the side segments ends 0.08 um below the hole's top, so
+that a wire over the top segment can pass 0.18 um above it.
+
+Above a tall island, NW.d1 from the island and from the band leaves 0.56 um
+for thick-oxide N+, so a thick NMOS there is a row of short fingers, as
+lsdn_x1's pull-down is. Thin-oxide N+ needs only NW.d (0.31 um) and can
+stand from 3.25 um to 4.43 um.
+
 Edge strips and edge taps
 -------------------------
 

@@ -13,6 +13,10 @@ namespace eval template_cases {
         {island to VSS edge, both rows}   NW.b1 island_bottom  down
         {island to side edge, both cells} NW.b1 island_side    down
         {island over a thick PMOS finger} NW.c1 island_finger  up
+        {tall island to its band}         NW.b1 tall_island_top up
+        {tall island to a standard band across a side edge} NW.b1 tall_island_side down
+        {thin ring inside a tall island}  NW.e  thin_ring_inset down
+        {ringed thin finger to its ring}  pSD.d1+pSD.i thin_ring_finger up
         {VSS edge tap to island}          NW.f1 island_bottom  down
         {band over the VDD edge tap}      NW.e1 band_over      down
         {VDD edge tap inset}              NW.e1 edge_tap_inset down
@@ -37,6 +41,10 @@ namespace eval template_cases {
         {island to VSS edge, both rows}   NW.b1 1.80 1.80
         {island to side edge, both cells} NW.b1 1.80 1.80
         {island over a thick PMOS finger} NW.c1 0.62 0.62
+        {tall island to its band}         NW.b1 1.80 1.80
+        {tall island to a standard band across a side edge} NW.b1 1.803 1.80
+        {thin ring inside a tall island}  NW.e  0.24 0.24
+        {ringed thin finger to its ring}  pSD.d1+pSD.i 0.33 0.33
         {VSS edge tap to island}          NW.f1 0.75 0.62
         {band over the VDD edge tap}      NW.e1 0.62 0.62
         {VDD edge tap inset}              NW.e1 0.62 0.62
@@ -275,5 +283,145 @@ test template-6.4 {a list without a positive value is an error} -body {
 test template-6.5 {two VDD edge taps inset 0.62 um leave 0.28 um at the nearest offset} -body {
     format %.3f [template::edge_tap_gap]
 } -result 0.280
+
+# tall island, its band and the thin ring
+# Magic's box and paint and the device procedures are stood in for by
+# recorders, so that the drawing procedures run in tclsh and a case reads
+# back what they drew.
+namespace eval template_cases {
+    variable drawn {}
+    variable box {}
+}
+namespace eval sg13g2 {
+    variable ruleset {contact_size 0.16 diff_surround 0.07}
+}
+namespace eval devices {}
+
+proc ::box {values x1 y1 x2 y2} {
+    set template_cases::box [lmap value [list $x1 $y1 $x2 $y2] {string map {um {}} $value}]
+}
+
+proc ::paint {layer} {
+    lappend template_cases::drawn [list $layer {*}[lmap value $template_cases::box {format %.2f $value}]]
+}
+
+foreach kind {ntap lv_ntap} {
+    proc devices::$kind {x1 y1 x2 y2 centres} \
+        "lappend ::template_cases::drawn \[list $kind \$x1 \$y1 \$x2 \$y2\]"
+}
+proc devices::via1 {x y {direction vertical}} {
+    lappend template_cases::drawn [list via1 $x $y]
+}
+proc devices::contacts_along {x1 y1 x2 y2} {
+    return {}
+}
+
+# A cell of the given width in sites with its band drawn, as template::begin
+# and template::band leave it.
+proc template_cases::cell {sites variant} {
+    variable drawn
+    set template::width [expr {$sites * $template::site_width}]
+    set template::tall_islands {}
+    set template::band_drawn ""
+    template::band $variant
+    set drawn {}
+}
+
+proc template_cases::nwell {} {
+    variable drawn
+    return [lmap shape $drawn {if {[lindex $shape 0] ne "nwell"} continue; set shape}]
+}
+
+# 29 sites are 13.92 um, so the right limit of a tall island is 12.67 um.
+test template-7.1 {a tall island 1.245 um from the left edge is refused} -setup {
+    template_cases::cell 29 tall
+} -body {
+    template::tall_island 1.245 12.67
+} -returnCodes error -result {tall island 1.245 to 12.67 lies within 1.25 um of a side edge}
+
+test template-7.2 {a tall island 1.245 um from the right edge is refused} -setup {
+    template_cases::cell 29 tall
+} -body {
+    template::tall_island 1.25 12.675
+} -returnCodes error -result {tall island 1.25 to 12.675 lies within 1.25 um of a side edge}
+
+test template-7.3 {a tall island 1.25 um from both side edges is drawn from 0.90 to 2.94 um} -setup {
+    template_cases::cell 29 tall
+} -body {
+    template::tall_island 1.25 12.67
+    template_cases::nwell
+} -result {{nwell 1.25 0.90 12.67 2.94}}
+
+test template-7.4 {a tall island in a cell with the standard band is refused} -setup {
+    template_cases::cell 29 standard
+} -body {
+    template::tall_island 1.25 12.67
+} -returnCodes error -result {a tall island needs the band from 4.74 um, drawn by template::band tall}
+
+test template-7.5 {a tall island before any band is refused} -setup {
+    template_cases::cell 29 standard
+    set template::band_drawn ""
+} -body {
+    template::tall_island 1.25 12.67
+} -returnCodes error -result {a tall island needs the band from 4.74 um, drawn by template::band tall}
+
+test template-7.6 {the tall band starts at 4.74 um and the standard one at 4.24 um} -body {
+    set bands {}
+    foreach variant {tall standard} {
+        template_cases::cell 4 standard
+        template::band $variant
+        lappend bands [template_cases::nwell]
+    }
+    set bands
+} -result {{{nwell 0.00 4.74 1.92 7.49}} {{nwell 0.00 4.24 1.92 7.49}}}
+
+test template-7.7 {a band variant other than standard or tall is refused} -body {
+    template_cases::cell 4 taller
+} -returnCodes error -result {band variant 'taller' is neither standard nor tall}
+
+test template-7.8 {a thin ring 0.235 um inside the island's left end is refused} -setup {
+    template_cases::cell 29 tall
+    template::tall_island 1.25 12.55
+} -body {
+    template::thin_ring 1.485 12.31 {}
+} -returnCodes error -result {thin ring 1.485 to 12.31 does not lie 0.24 um inside a tall island}
+
+test template-7.9 {a thin ring 0.235 um inside the island's right end is refused} -setup {
+    template_cases::cell 29 tall
+    template::tall_island 1.25 12.55
+} -body {
+    template::thin_ring 1.49 12.315 {}
+} -returnCodes error -result {thin ring 1.49 to 12.315 does not lie 0.24 um inside a tall island}
+
+test template-7.10 {a thin ring outside every tall island is refused} -setup {
+    template_cases::cell 29 tall
+} -body {
+    template::thin_ring 1.49 12.31 {}
+} -returnCodes error -result {thin ring 1.49 to 12.31 does not lie 0.24 um inside a tall island}
+
+test template-7.11 {a thin ring 0.24 um inside both ends has its segments 0.24 um inside the island's top and bottom} -setup {
+    template_cases::cell 29 tall
+    template::tall_island 1.25 12.55
+} -body {
+    template::thin_ring 1.49 12.31 {}
+    lsort -unique [lmap shape $template_cases::drawn {
+        if {[lindex $shape 0] ne "lv_ntap"} continue
+        format "%.2f %.2f" [lindex $shape 2] [lindex $shape 4]
+    }]
+} -result {{1.14 1.44} {1.14 2.70} {2.40 2.70}}
+
+# the band ring's guard follows the band that the cell has drawn
+test template-7.12 {a band ring at y = 5.355 um in a cell with the tall band is refused} -setup {
+    template_cases::cell 8 tall
+} -body {
+    template::ring 0.96 2.88 5.355
+} -returnCodes error -result {ring at y = 5.355 lies within 0.62 um of the band's lower edge}
+
+test template-7.13 {a band ring at y = 5.36 um in a cell with the tall band is drawn} -setup {
+    template_cases::cell 8 tall
+} -body {
+    template::ring 0.96 2.88 5.36
+    expr {[llength $template_cases::drawn] > 0}
+} -result 1
 
 cleanupTests
