@@ -19,3 +19,9 @@ cell lsup_x1 {
     output Y VDD {A}
     level_shifter LH
 }
+
+cell lsdn_x1 {
+    input A VDD
+    output Y VDDL {A}
+    level_shifter HL
+}
