@@ -88,12 +88,12 @@ R2. Well of lsdn_x1's thick-oxide PMOS
      - VDDL islands are 1.54 um tall and hold 0.30 um thick-oxide fingers.
        lsdn_x1's first-stage PMOS sits in an island.
    * - Status
-     - Not built yet. The island is part of the template, but lsdn_x1 exists
-       only as a floorplan.
+     - Built. lsdn_x1's first-stage PMOS sits in a tall VDDL island as three
+       0.80 um fingers (doc/template.rst, Taller island).
    * - Covered by
-     - Not built yet. lsdn_x1, and with it signoff logic on lsdn_x1 at both
-       corners, is held under plan:cell:lsdn_x1, and the supply_order bench
-       with VDD off and VDDL up under plan:bench:supply_order.
+     - Signoff logic on lsdn_x1 at both corners in ``signoff run
+       signoff/mostrand.toml``, which passed at 8fdd272. The supply_order
+       bench with VDD off and VDDL up is held under plan:bench:supply_order.
 
 R3. NWell islands across the VSS edge
 =====================================
@@ -123,9 +123,10 @@ R3. NWell islands across the VSS edge
        drc and abutment on tap, fill, inv_x1 and lsup_x1, and the island and
        cut-out of lsup_x1's thin input inverter with abutment in every pair
        and flip. ``make floorplans`` covers the islands and cut-outs of the
-       lsup_x1 and lsdn_x1 floorplans in the same way. The drawn lsdn_x1 is
-       held under plan:cell:lsdn_x1 and the template check's island and
-       cut-out margins under plan:check:template.
+       lsup_x1 and lsdn_x1 floorplans in the same way, and drc and abutment
+       cover the drawn lsdn_x1 with its tall island and its two cut-outs.
+       The template check's island and cut-out margins are held under
+       plan:check:template.
 
 R4. Critical charge of lsdn_x1
 ==============================
@@ -147,7 +148,9 @@ R4. Critical charge of lsdn_x1
        seu_lsdn_x1 runs before lsdn_x1's layout is frozen. The row stays at
        10 fC.
    * - Status
-     - Not built yet.
+     - Partly built. The drawn lsdn_x1 has a 2.4 um first-stage PMOS in three
+       0.80 um fingers, which the tall island holds, and a 1.5 um thin keeper
+       on the inner node. seu_lsdn_x1 is not built yet.
    * - Covered by
      - Not built yet. The specification row qcrit_lsdn_x1 is held under
        mostrand:spec:qcrit_lsdn_x1 and the seu_lsdn_x1 bench under

@@ -99,6 +99,22 @@ gate only, so it has no spacing to measure.
    * - A and a_n
      - A has no diffusion
 
+lsdn_x1's keeper and output PMOS form its one pair, with the keeper's gate
+on Y and the output PMOS's gate on inner, the node between the stages, which
+the generator labels. ``make harden`` at 28b376d gave the following for it.
+
+.. list-table:: lsdn_x1
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - PMOS pair on inner and Y
+     - in a closed ntap1 ring
+   * - inner and Y
+     - 1.800 um
+   * - A and inner
+     - A has no diffusion
+
 Tests
 -----
 

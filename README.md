@@ -1,6 +1,6 @@
 # mostrand
 
-mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter and one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off.
+mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter, one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off, and one down-shifter, lsdn_x1.
 
 Status: in the clean-clone CI run at 08aa34e, tap, fill, inv_x1 and lsup_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml` and the project's hardening deck, lsup_x1 meets its hold, cold contention and toggle rows, and its planted feedback and ring faults are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other eight cells, the routed block, the template check and the critical-charge and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
 
@@ -23,7 +23,7 @@ Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device g
 | lsupen_x1 | `Y = A & EN`, level shifter up with enable | VDDL for A, VDD for EN | VDD |
 | lsup_x4 | `Y = A`, level shifter up for the serial lane | VDDL | VDD |
 
-tap, fill, inv_x1 and lsup_x1 are drawn and characterised so far. The other cells stand in signoff/pending until they land.
+tap, fill, inv_x1, lsup_x1 and lsdn_x1 are drawn and characterised so far. The other cells stand in signoff/pending until they land.
 
 ## Using the views
 
@@ -118,6 +118,8 @@ make test
 signoff reads the GDS in build/gds/ and never the .mag. ThickGateOx over the whole cell is added to the GDS after Magic writes it (cells/oxide.py), so a layout taken from the .mag has gaps in ThickGateOx. doc/template.rst gives the reason.
 
 lsup_x1 holds its state with VDDL off. Its thick-oxide PMOS pair restores the high latch node and a keeper pair of thick-oxide NMOS holds the low one, each pair in a closed guard ring, so the cell keeps Y while the 1.2 V core is powered down and draws at most 2.1 nA from VDD at 125 C (doc/benches.rst). Into 10 fF it keeps a 1010 pattern within 45 to 55 % duty cycle up to about 1 Gbit/s at the slow corner. Its A pin swings to VDDL and its Y pin to VDD.
+
+lsdn_x1 takes A at 3.3 V and drives Y at 1.2 V. Its first stage is a thick-oxide inverter on VDDL, whose PMOS sits in a tall VDDL island, and a thin keeper holds the node between the stages high while Y is low. The keeper and the output PMOS lie in one closed ntap1 ring (doc/template.rst, doc/hardening.rst). The bench that switches it against its keeper, contend_lsdn_x1, is not written yet.
 
 The Liberty files in lib/ are characterised on the extracted netlists at the two corners of the specification, typical (tt, 3.3 V, 1.2 V, 25 C) and slow (ss, 3.0 V, 1.08 V, 125 C). doc/characterisation.rst gives their thresholds, grid and definitions.
 
