@@ -20,6 +20,12 @@ cell lsup_x1 {
     level_shifter LH
 }
 
+cell lsdn_x1 {
+    input A VDD
+    output Y VDDL {A}
+    level_shifter HL
+}
+
 cell isolo_x1 {
     input A VDD
     input ISO VDD

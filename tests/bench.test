@@ -73,19 +73,21 @@ proc bench_cases::header {} {
     return $text
 }
 
-# Runs one bench as signoff would, on the extracted lsup_x1 with the
-# typical header, and returns its exit status, stderr and figures.
-proc bench_cases::run_bench {bench} {
+# Runs one bench as signoff would, on an extracted cell (lsup_x1 unless
+# another is given) with the typical header, and returns its exit status,
+# stderr and figures.
+proc bench_cases::run_bench {bench {cell lsup_x1}} {
     variable output
-    variable extracted
+    variable root
+    set extracted [file join $root build extracted $cell.spice]
     if {![file readable $extracted]} {
-        error "no extracted netlist $extracted; run make extract with lsup_x1 in the cell list"
+        error "no extracted netlist $extracted; run make extract with $cell in the cell list"
     }
     set folder [file join $output run_$bench]
     set header [file join $folder header.spice]
     char::write_file $header [header]
     lassign [common::run $folder env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$extracted \
-        SIGNOFF_DIR=$folder [info nameofexecutable] benches/$bench.tcl lsup_x1] status errors
+        SIGNOFF_DIR=$folder [info nameofexecutable] benches/$bench.tcl $cell] status errors
     set figures {}
     set lines {}
     foreach line [split [common::read_file [file join $folder stdout.txt]] \n] {
@@ -330,6 +332,14 @@ test bench-7.3 {a down-shifter's A swings to VDD without a seed, and an up-shift
     list [lindex [regexp -inline {pwl\([^)]*\)} $down] 0] [regexp -all {\.nodeset} $down] \
         [lindex [regexp -inline {pwl\([^)]*\)} $up] 0] [regexp -inline -line {^\.nodeset.*$} $up]
 } -result {{pwl(0 0 1n 0 1.1n 3.0 26n 3.0 26.1n 0)} 0 {pwl(0 0 1n 0 1.1n 1.08 26n 1.08 26.1n 0)} {{.nodeset v(xcell.q)=0 v(xcell.q_n)=3.6}}}
+
+test bench-7.4 {the contention bench runs end to end on the extracted lsdn_x1 and settles each edge at all three points} -body {
+    lassign [bench_cases::run_bench contend lsdn_x1] status errors figures lines
+    set settles [dict filter $figures key settle_*_ns]
+    list $status $errors [lsort [dict keys $settles]] \
+        [llength [lmap value [dict values $settles] {if {$value > 0 && $value < 20} {set value} else continue}]] \
+        [dict get $figures full_swing] $lines
+} -result {0 {} {settle_fs_cold_fall_ns settle_fs_cold_rise_ns settle_sf_hot_fall_ns settle_sf_hot_rise_ns settle_ss_hot_fall_ns settle_ss_hot_rise_ns} 6 1 {}}
 
 # against a hand calculation
 

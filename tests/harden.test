@@ -144,11 +144,11 @@ test harden-3.6 {a call without its four arguments fails} -body {
 # the library
 
 test harden-4.1 {every cell of the library passes} -body {
-    lmap cell {tap fill inv_x1 lsup_x1 isolo_x1} {
+    lmap cell {tap fill inv_x1 lsup_x1 lsdn_x1 isolo_x1} {
         lassign [harden_cases::built $cell] status lines result
         list $cell $status [dict get $result verdict]
     }
-} -result {{tap 0 pass} {fill 0 pass} {inv_x1 0 pass} {lsup_x1 0 pass} {isolo_x1 0 pass}}
+} -result {{tap 0 pass} {fill 0 pass} {inv_x1 0 pass} {lsup_x1 0 pass} {lsdn_x1 0 pass} {isolo_x1 0 pass}}
 
 test harden-4.2 {lsup_x1 holds its PMOS pair in an ntap1 ring and its keeper pair in a ptap1 ring} -body {
     lassign [harden_cases::built lsup_x1] status lines result
