@@ -37,8 +37,12 @@ figures.
      - benches/toggle.tcl
      - ``duty_160_pct``
      - toggle_duty_160_cold_lsup_x1 (48 to 52 %)
+   * - contend_lsdn_x1
+     - benches/contend.tcl
+     - ``full_swing``
+     - contend_lsdn_x1 (at least 1)
 
-toggle_lsup_x1 runs at signoff's typical and slow corners. The other three
+toggle_lsup_x1 runs at signoff's typical and slow corners. The other four
 choose their own process, temperature and supplies, because extra
 ``[[corner]]`` entries would run every locked row and the Liberty
 re-simulation at those points as well. signoff/mostrand.toml therefore
@@ -139,6 +143,42 @@ four edges pass.
 Y rises later than in the 27-site lsup_x1 (0.48 and 0.51 ns), because the
 wider pair's PMOS holds q_n up longer against the pull-down on A, and q_n
 now also carries the 3.0 um output NMOS.
+
+Contention bench
+================
+
+The contention bench shows that a down-shifter's thick NMOS, gated by VDD,
+wins against the keeper, whose drive follows VDDL, where that is hardest.
+It switches the cell both ways at sf and ss, 125 C, VDD 3.0 V and VDDL
+1.32 V, with a slow NMOS, VDD low and VDDL high. It also switches it at fs,
+-40 C, VDD 3.6 V and VDDL 1.08 V, where the thick PMOS that raises the
+inner node is weakest. A swings to VDD with the edges and load of the cold
+bench, and Y is judged against VDDL with the same 10 % band and 20 ns
+window. No state is seeded, because A at 0 sets the inner node through the
+first stage. ``full_swing`` is 1 when all six edges pass.
+
+.. list-table:: lsdn_x1 settling time after A's 50 % point, netlist extracted at 14d1678
+   :header-rows: 1
+
+   * - Point
+     - Y rising
+     - Y falling
+   * - sf, 125 C, VDDL 1.32 V
+     - 0.15 ns
+     - 0.31 ns
+   * - ss, 125 C, VDDL 1.32 V
+     - 0.16 ns
+     - 0.39 ns
+   * - fs, -40 C, VDDL 1.08 V
+     - 0.13 ns
+     - 0.64 ns
+
+Y falls when A falls and the thick PMOS raises the inner node. That PMOS is
+weakest with a slow PMOS, VDDL at 1.08 V and a cold die, which is why the
+falling edge is slowest at fs, -40 C. Y rises when the thick NMOS pulls the
+inner node down against the keeper. A probe with the keeper widened in the extracted netlist at sf,
+125 C still switched at 2.5 um and did not at 3.0 um, so the drawn 1.5 um
+keeper leaves a wide margin.
 
 Toggle bench
 ============
@@ -299,6 +339,12 @@ so a factor of 2 either way lies well outside it.
    * - MN3, 3.0 um
      - gate at 0, drain at VDD
      - 0.143 nA
+
+bench-7.1 to bench-7.4 hold the contention bench to its three points, to
+judging Y against VDDL (90.1 % of 1.32 V settles, 89.9 % does not), to a
+deck whose A swings to VDD without a seed while the up-shifter's cold deck
+swings to VDDL with q and q_n seeded, and to a whole run on the extracted
+lsdn_x1.
 
 tests/toggle.test holds the toggle bench to the same kinds of cases. A duty
 cycle of 44.9 % and 55.1 % falls outside the window and 45.1 % and 54.9 %

@@ -3,8 +3,8 @@ Design review findings
 ======================
 
 This document is the project's record of the findings of the plan's design
-review, R1 to R12, and of the findings S1 to S11 and S15 to S19, which came
-from a second reading of the architecture plan, from probes on the landed
+review, R1 to R12, and of the findings S1 to S19, which came from a second
+reading of the architecture plan, from probes on the landed
 template and from the reviews of the changed plan. Each finding has a short
 section that gives the failing case, the severity, the fix, the status and
 the test or run that covers it.
@@ -21,16 +21,17 @@ removes the key from signoff/pending in the same change.
 State of the library
 ====================
 
-tap, fill, inv_x1 and lsup_x1 are drawn. They pass drc, abutment, lvs, pex,
-lef and original in ``signoff run signoff/mostrand.toml``, and their macros
-say SYMMETRY X Y. A device floorplan of lsdn_x1 is drawn as a test case under
+tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 are drawn. They pass drc,
+abutment, lvs, pex, lef and original in ``signoff run
+signoff/mostrand.toml``, and their macros say SYMMETRY X Y. A device floorplan of lsdn_x1 is drawn as a test case under
 tests/cases/ to confirm the 16-track row, and ``make floorplans`` runs
 signoff's drc and abutment on it and on the lsup_x1 floorplan through
-tests/cases/floorplans.toml. The four cells are characterised at both
+tests/cases/floorplans.toml. The six cells are characterised at both
 corners, and logic, liberty, arcs and rebuilt pass on their Liberty files and
 Verilog models. lsup_x1 was redrawn at 22 sites with a 0.7 um pair and a
 1.2/3.0 um output stage, and has its hold, cold and toggle benches
-(doc/benches.rst) and its feedback fault. The supply connection for users of the views
+(doc/benches.rst) and its feedback fault. lsdn_x1 has its keeper in a tall
+VDDL island and its contention bench, and isolo_x1 its A and ISO fault. The supply connection for users of the views
 (block/supplies.tcl) and the supply check (checks/supply.tcl) exist with
 their tests. The hardening deck (checks/harden.py) holds every cell to the
 project's ring and spacing rules. No template check or block exists yet.
@@ -149,8 +150,22 @@ R4. Critical charge of lsdn_x1
        10 fC.
    * - Status
      - Partly built. The drawn lsdn_x1 has a 2.4 um first-stage PMOS in three
-       0.80 um fingers, which the tall island holds, and a 1.5 um thin keeper
-       on the inner node. seu_lsdn_x1 is not built yet.
+       0.80 um fingers, which the tall island holds, a 2.0 um thick NMOS in
+       four fingers, a 1.5 um thin keeper on the inner node in five
+       0.30 um fingers, and a thin output inverter of 1.2 um (four fingers)
+       and 0.6 um. seu_lsdn_x1 is not built yet.
+   * - First run
+     - Before the layout was frozen, the critical charge of the inner node
+       and of Y was searched on the netlist extracted at 14d1678, at the
+       slow corner, by a probe deck run by hand and not kept in the
+       repository. It used the plan's pulse (50 ps rise and 200 ps fall time
+       constants) and a bisection over 14 runs between 0.1 fC and 1 pC. With
+       10 fF on Y, the inner node struck to VSS with A low upset at 65.5 fC
+       and struck from VDDL with A high at 174.7 fC, and Y upset at 49.5 fC
+       (struck to VSS, A high) and 47.9 fC (struck from VDDL, A low). With
+       1 fF on Y the figures were 61.9, 154.3, 41.9 and 40.4 fC. The least
+       value, 40.4 fC at Y, lies above the 10 fC row and the 30 fC stretch
+       row, so the sizes above were kept.
    * - Covered by
      - Not built yet. The specification row qcrit_lsdn_x1 is held under
        mostrand:spec:qcrit_lsdn_x1 and the seu_lsdn_x1 bench under
@@ -874,6 +889,85 @@ S11. NMOS zone and the VSS edge strip
        its hand number, and signoff drc on lsup_x1, whose pull-downs are
        drawn as 2.6 um fingers. The template check is held under
        plan:check:template.
+
+S12. lsdn_x1's inner node near the 10 fC row
+============================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - A schematic probe of the planned lsdn_x1, with a 2.4 um thick PMOS, a
+       1.0 um thick NMOS and a thin output inverter, at ss, 125 C, VDD 3.0 V,
+       VDDL 1.08 V and 10 fF, upset its inner node at 13.0 fC when struck to
+       ground with A low.
+   * - Severity
+     - High.
+   * - Fix
+     - A thin keeper PMOS from VDDL to the inner node with its gate on Y, and
+       the thick NMOS widened to 2.0 um so that it still wins at sf, 125 C.
+   * - Status
+     - Built. The first run in R4 gave 65.5 fC on the inner node with 10 fF.
+   * - Covered by
+     - contend_lsdn_x1 for the thick NMOS against the keeper. The critical
+       charge is judged by the row qcrit_lsdn_x1, held under
+       mostrand:spec:qcrit_lsdn_x1 until seu_lsdn_x1 is built.
+
+S13. The keeper's ring in a VDDL island
+=======================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - The keeper and the output PMOS of lsdn_x1 form a cross-coupled pair,
+       which the hardening rule rings with ntap1 to VDDL inside the island.
+       A thin ring needs W + 1.74 um of height for a finger W, and the
+       template's island is 1.54 um tall.
+   * - Severity
+     - High.
+   * - Fix
+     - A taller island for cells with a ringed thin pair, from 0.90 to
+       2.94 um and at least 1.25 um from the side edges, with the cell's
+       band from 4.74 um (doc/template.rst).
+   * - Status
+     - Built. lsdn_x1 holds the keeper and the output PMOS as 0.30 um
+       fingers in a closed ntap1 ring inside a tall island, at 29 sites.
+   * - Covered by
+     - drc and abutment on lsdn_x1 in ``signoff run
+       signoff/mostrand.toml``, the tall-island guards and rule rows in
+       tests/template.test, and the hardening deck, which finds the pair on
+       inner and Y in a closed ntap1 ring (harden-4.1). The template check
+       is held under plan:check:template.
+
+S14. lsdn_x1's contention where it is hardest
+=============================================
+
+.. list-table::
+   :widths: 18 82
+   :stub-columns: 1
+
+   * - Failing case
+     - lsdn_x1's thick NMOS is gated by VDD and fights a keeper driven by
+       VDDL, so its hard point is hot, sf, VDD 3.0 V and VDDL 1.32 V. The
+       cold points of the up-shifters are the easiest there on all three
+       axes.
+   * - Severity
+     - High.
+   * - Fix
+     - The bench contend_lsdn_x1 switches the extracted cell both ways at sf
+       and ss, 125 C, VDD 3.0 V, VDDL 1.32 V, and at fs, -40 C, VDD 3.6 V,
+       VDDL 1.08 V. The Liberty's VDDL range, 1.08 to 1.32 V, is no wider
+       than what is run.
+   * - Status
+     - Covered. doc/benches.rst gives the settling times.
+   * - Covered by
+     - The spec row contend_lsdn_x1, judged by signoff on the bench
+       contend_lsdn_x1 (benches/contend.tcl). bench-7.1 to bench-7.4 hold its
+       points, its judgement against VDDL, its deck and a whole run on the
+       extracted lsdn_x1.
 
 S15. Step delays as the latch's target
 ======================================

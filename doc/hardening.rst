@@ -80,8 +80,10 @@ The report, build/harden/CELL.json, holds these entries.
      - each violation as the deck prints it, and ``pass`` or ``fail``
 
 ``make harden`` at 8721c6d gave the following for lsup_x1.
-tap, fill and inv_x1 hold no pair. inv_x1's one inverter has its input on a
-gate only, so it has no spacing to measure.
+tap, fill, inv_x1 and isolo_x1 hold no pair. inv_x1's one inverter has its
+input on a gate only, so it has no spacing to measure. isolo_x1's three
+inverters are (A, nand), (ISO, iso_n) and (nand, Y), and at 14d1678 nand
+and Y lay 1.130 um apart, its least spacing. A and ISO drive gates only.
 
 .. list-table:: lsup_x1
    :header-rows: 1

@@ -119,7 +119,9 @@ signoff reads the GDS in build/gds/ and never the .mag. ThickGateOx over the who
 
 lsup_x1 holds its state with VDDL off. Its thick-oxide PMOS pair restores the high latch node and a keeper pair of thick-oxide NMOS holds the low one, each pair in a closed guard ring, so the cell keeps Y while the 1.2 V core is powered down and draws at most 2.1 nA from VDD at 125 C (doc/benches.rst). Into 10 fF it keeps a 1010 pattern within 45 to 55 % duty cycle up to about 1 Gbit/s at the slow corner. Its A pin swings to VDDL and its Y pin to VDD.
 
-lsdn_x1 takes A at 3.3 V and drives Y at 1.2 V. Its first stage is a thick-oxide inverter on VDDL, whose PMOS sits in a tall VDDL island, and a thin keeper holds the node between the stages high while Y is low. The keeper and the output PMOS lie in one closed ntap1 ring (doc/template.rst, doc/hardening.rst). The bench that switches it against its keeper, contend_lsdn_x1, is not written yet.
+lsdn_x1 takes A at 3.3 V and drives Y at 1.2 V. Its first stage is a thick-oxide inverter on VDDL, whose PMOS sits in a tall VDDL island, and a thin keeper holds the node between the stages high while Y is low. The keeper and the output PMOS lie in one closed ntap1 ring (doc/template.rst, doc/hardening.rst). The bench contend_lsdn_x1 switches it against its keeper at the points where that is hardest (doc/benches.rst).
+
+isolo_x1 gives Y = A & !ISO. While ISO is high its NAND's NMOS stack is cut at the foot, so Y stays low and an A at any level between the rails draws no current. ISO is its isolation enable pin in the Liberty files.
 
 The Liberty files in lib/ are characterised on the extracted netlists at the two corners of the specification, typical (tt, 3.3 V, 1.2 V, 25 C) and slow (ss, 3.0 V, 1.08 V, 125 C). doc/characterisation.rst gives their thresholds, grid and definitions.
 
