@@ -10,13 +10,13 @@ script prints each stage's wall time at its end.
 Measured stages
 ---------------
 
-The latest two-core run was made at commit 08aa34e on an eight-core machine,
+The latest two-core run was made at commit fccb40c on an eight-core machine,
 restricted to cores 0 and 1 with ``taskset -c 0,1`` so that ``nproc`` gave 2
-and every stage ran with two jobs. The run at bcf70d9, made the same way
-before the hardening deck, is kept beside it for comparison. Neither run was
-repeated, and the spread between runs on this machine is not known. An
-earlier run at 4f28f34 took about twice as long as a run at 3da376f for the
-same work, so a difference of that size between two single runs says
+and every stage ran with two jobs. The run at 08aa34e, made the same way
+with four cells instead of six, is kept beside it for comparison. Neither
+run was repeated, and the spread between runs on this machine is not known.
+An earlier run at 4f28f34 took about twice as long as a run at 3da376f for
+the same work, so a difference of that size between two single runs says
 little.
 
 .. list-table::
@@ -25,35 +25,36 @@ little.
 
    * - Stage
      - Budget on 2 cores
+     - 2 cores at fccb40c
      - 2 cores at 08aa34e
-     - 2 cores at bcf70d9
-     - What ran at 08aa34e
+     - What ran at fccb40c
    * - Installs and ``make test``
      - 5 min
+     - 142 s
      - 134 s
-     - 123 s
-     - apt installs (4 s), the extraction that the tests read, and 317
+     - apt installs (3 s), the extraction that the tests read, and 348
        tcltest cases in twelve files, run as many files at a time as there
-       are cores. The cases include whole runs of the hold, cold and toggle
-       benches on the extracted lsup_x1, the toggle bench's sweep of 16
-       rates and its bisection at the slow corner, the hardening deck on
-       eleven layouts, and nine OpenROAD runs for the supply check
+       are cores. The cases include whole runs of the hold, cold, toggle and
+       contention benches on the extracted cells, the toggle bench's sweep
+       of 16 rates and its bisection at the slow corner, the hardening deck
+       on eleven layouts and the six cells, and nine OpenROAD runs for the
+       supply check
    * - Cells, LEF, extraction
      - 3 min
+     - 4 s
      - 3 s
-     - 3 s
-     - ``make mag lef extract`` for tap, fill, inv_x1 and lsup_x1, and the
-       extraction of the kit's sg13g2_buf_1
+     - ``make mag lef extract`` for tap, fill, inv_x1, lsup_x1, lsdn_x1 and
+       isolo_x1, and the extraction of the kit's sg13g2_buf_1
    * - Hardening deck
      - within the 3 min above
      - 1 s
-     - not run
-     - ``make harden`` on the four cells
+     - 1 s
+     - ``make harden`` on the six cells
    * - Characterisation, two corners
      - 10 min
+     - 127 s
      - 42 s
-     - 53 s
-     - ``make lib verilog`` for the four cells
+     - ``make lib verilog`` for the six cells
    * - Block place and route, GDS
      - 5 min
      - not run
@@ -61,16 +62,17 @@ little.
      - no block yet
    * - ``signoff run`` with benches and faults
      - 30 min
+     - 86 s
      - 70 s
-     - 80 s
      - drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock,
-       rebuilt and spec on four cells, with the benches hold_lsup_x1,
-       cold_lsup_x1, toggle_lsup_x1 and toggle_cold_lsup_x1 and the faults
-       lsup_feedback_cut and lsup_ring_segment
+       rebuilt and spec on six cells, with the benches hold_lsup_x1,
+       cold_lsup_x1, toggle_lsup_x1, toggle_cold_lsup_x1 and
+       contend_lsdn_x1 and the faults lsup_feedback_cut, lsup_ring_segment
+       and isolo_swap
    * - CI in all
      - 53 min planned, 60 min limit
+     - 360 s
      - 250 s
-     - 259 s
      -
 
 The toggle bench is the largest of the benches so far. At each corner it
@@ -80,7 +82,7 @@ the signoff stage at bcf70d9. signoff runs each ``no_corners`` bench once at
 each of its two corners, with the same figures, so hold_lsup_x1,
 cold_lsup_x1 and toggle_cold_lsup_x1 each run twice. The fault
 lsup_feedback_cut took 3 s, because it redraws one cell and runs lvs on it,
-and both faults together took 6 s at 08aa34e.
+and the three faults together took 10 s at fccb40c.
 
 The figures cover only what exists today. The block, most benches and most
 faults are still to come, so the measured total says nothing yet about the
