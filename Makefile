@@ -7,7 +7,7 @@ DRIVERS := sg13g2_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
-.PHONY: all mag lef extract lib verilog harden signoff test floorplans update kit clean
+.PHONY: all mag lef extract lib verilog harden template signoff test floorplans update kit clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -55,7 +55,17 @@ harden: mag
 	    build/harden/$$cell.json || status=1; \
 	done; exit $$status
 
-signoff: mag lef extract lib verilog harden
+# The template check holds each cell's GDS and built LEF to the numbers of
+# doc/template.rst, and runs on every cell each time for the same reason.
+template: mag lef
+	@if [ -z "$(PYTHON_EXE)" ]; then \
+	  echo "PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 1; fi
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON_EXE) checks/template.py $$cell build/gds/$$cell.gds build/lef/mostrand.lef \
+	    build/lef/site.lef || status=1; \
+	done; exit $$status
+
+signoff: mag lef extract lib verilog harden template
 	signoff run $(CONFIG)
 
 update: lef verilog
