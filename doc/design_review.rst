@@ -34,7 +34,9 @@ Verilog models. lsup_x1 was redrawn at 22 sites with a 0.7 um pair and a
 VDDL island and its contention bench, and isolo_x1 its A and ISO fault. The supply connection for users of the views
 (block/supplies.tcl) and the supply check (checks/supply.tcl) exist with
 their tests. The hardening deck (checks/harden.py) holds every cell to the
-project's ring and spacing rules. No template check or block exists yet.
+project's ring and spacing rules, and the template check
+(checks/template.py) holds every cell's GDS and LEF to doc/template.rst. No
+block exists yet.
 
 R1. Ringed PMOS pair in the VDD band
 ====================================
@@ -126,8 +128,8 @@ R3. NWell islands across the VSS edge
        and flip. ``make floorplans`` covers the islands and cut-outs of the
        lsup_x1 and lsdn_x1 floorplans in the same way, and drc and abutment
        cover the drawn lsdn_x1 with its tall island and its two cut-outs.
-       The template check's island and cut-out margins are held under
-       plan:check:template.
+       The template check holds every cell's islands and cut-outs to their
+       margins, and check-4.1 to check-5.2 put a case on each side of them.
 
 R4. Critical charge of lsdn_x1
 ==============================
@@ -190,12 +192,16 @@ R5. VDDL Metal1 in the template check
        or bottom edge and not touching a side edge. The VDDL pin is Metal2
        only.
    * - Status
-     - Not built yet.
+     - Covered. ``cells/lef.tcl`` moves the VDDL pin's Metal1 into the
+       macro's obstructions, so the pin is Metal2 only.
    * - Covered by
-     - Not built yet. The template check's tests hold the clean lsup_x1 as a
-       case that must pass and a VDDL Metal1 rail as a case that must fail,
-       under plan:check:template. The planted fault "VDDL moved onto a Metal1
-       rail" is held under plan:fault:vddl_metal1.
+     - The template check (doc/template.rst). check-1.1 passes the clean
+       lsup_x1 and lsdn_x1 with their VDDL Metal1 inside the cell, check-2.1
+       fails a VDDL Metal1 rail, check-2.2 passes VDDL Metal1 0.500 um from
+       the VSS edge and fails it at 0.495 um, and check-2.3 fails a VDDL pin
+       with Metal1. The fault vddl_metal1, which draws the VDDL rail on
+       Metal1 in ``template::rails``, is caught by the check in signoff's
+       faults check.
 
 R6. Sense of the LVDS enable path
 =================================
@@ -328,11 +334,11 @@ R10. Pin access tracks
      - Access points lie on x = 0.48 k um inside the cell. Routes that cross a
        row use Metal4, because the VDDL rail closes Metal2 once per row.
    * - Status
-     - Not built yet. The pins of inv_x1 span the tracks at x = 0.96 um and
-       x = 1.44 um, but no check holds any cell to the rule.
+     - Covered for the cells. Every signal pin of the six cells has at least
+       three Via1 places on the tracks.
    * - Covered by
-     - Not built yet. The template check's pin rule is held under
-       plan:check:template and the routed block under mostrand:routed.
+     - The template check's pin rule, with check-6.1 failing a pin that has
+       room for one via. The routed block is held under mostrand:routed.
 
 R11. Transient step of the characteriser
 ========================================
@@ -393,8 +399,8 @@ R12. ThickGateOx across abutments
        and inv_x1, and ``make floorplans`` on the lsup_x1 and lsdn_x1
        floorplans, whose cut-outs are holes in the layer. The abutment check
        lays the cells in rows that chain every pair in every flip, which
-       puts fill cells between other cells. The template check's ThickGateOx
-       rule is not built yet and is held under plan:check:template. The block
+       puts fill cells between other cells. The template check holds every
+       cell's ThickGateOx and cut-outs (check-5.1, check-5.2). The block
        GDS must take each cell from its GDS and not from its .mag, and signoff
        routed will cover that under mostrand:routed once the block exists.
 
@@ -881,14 +887,13 @@ S11. NMOS zone and the VSS edge strip
        NMOS finger is at most 3.26 um wide.
    * - Status
      - Covered for the drawn cells and the template's numbers. The template
-       check, which will hold each cell's diffusion to the zone, is not
-       written yet.
+       check holds every cell's VSS edge strip to ptap1 alone.
    * - Covered by
      - The template rule row "VSS edge tap to other diffusion" against
        Act.b, with template-2.* one grid step past it and template-5.* on
        its hand number, and signoff drc on lsup_x1, whose pull-downs are
-       drawn as 2.6 um fingers. The template check is held under
-       plan:check:template.
+       drawn as 2.6 um fingers. The template check holds only ptap1 within
+       0.36 um of the VSS edge in every cell.
 
 S12. lsdn_x1's inner node near the 10 fC row
 ============================================
@@ -940,7 +945,8 @@ S13. The keeper's ring in a VDDL island
        signoff/mostrand.toml``, the tall-island guards and rule rows in
        tests/template.test, and the hardening deck, which finds the pair on
        inner and Y in a closed ntap1 ring (harden-4.1). The template check
-       is held under plan:check:template.
+       judges lsdn_x1 with the tall band (check-1.2) and holds tall islands to
+       their 1.25 um margin (check-4.2).
 
 S14. lsdn_x1's contention where it is hardest
 =============================================

@@ -266,6 +266,104 @@ layer the same way. Magic's own mask hints (cell property
 into no ``.mag``, and for some cell names its GDS output kept only the first
 rectangle of the hint, with no error.
 
+Template check
+--------------
+
+``make template`` runs the template check, ``checks/template.py``, on the GDS
+of every cell and on the built LEF, and ``make signoff`` and ``.ci/run`` fail
+when it fails. The check carries its own copy of the numbers on this page
+rather than reading ``cells/template.tcl``, so that a generator that drifts
+from the template is caught. Each run is
+
+::
+
+   $PYTHON_EXE checks/template.py CELL GDS MACRO_LEF SITE_LEF
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Held to
+   * - Site
+     - ``mostrand_hv``, 0.48 by 6.72 um, SYMMETRY Y, CLASS CORE
+   * - Macro
+     - a whole number of sites wide, 6.72 um high, SYMMETRY X Y, on the site,
+       and the GDS boundary (189/4) of the same size
+   * - VSS and VDD rails
+     - Metal1 over the full width, 0.48 um wide and centred on each edge, in
+       the GDS and in the LEF pins, with no Metal1 past their outer edges
+   * - VDDL rail
+     - Metal2 from 1.53 to 1.83 um over the full width, in the GDS and as
+       the whole LEF pin. The pin has no other layer, and the GDS labels VDDL
+       on Metal2 only. No other Metal2 reaches a side edge
+   * - VDDL Metal1
+     - allowed inside the cell, but not within 0.50 um of the VSS or VDD
+       edge and not touching a side edge. The check finds it through Via1
+       from the VDDL label
+   * - Band
+     - from 4.24 um, or 4.74 um in a cell with a tall island, to 7.49 um over
+       the full width
+   * - Islands
+     - 0.90 to 2.44 um and at least 0.90 um from each side edge, or 0.90 to
+       2.94 um and at least 1.25 um in a cell with the tall band
+   * - Edge strips
+     - only ntap1 within 0.60 um of the VDD edge and only ptap1 within
+       0.36 um of the VSS edge
+   * - ThickGateOx
+     - no further than 0.43 um past a rail edge and 0.27 um past a side
+       edge, with every cut-out 0.43 um inside the cell, at least 0.86 um
+       wide and high, 0.27 um around thin Activ and 0.34 um around thin gates
+   * - Pin access
+     - every signal pin of the LEF has at least two Via1 places at
+       x = 0.48 k and y = 0.42 k, where its Metal1 encloses the via by
+       0.01 um and 0.05 um and a Metal2 pad keeps 0.21 um from the VDDL rail
+       and the other Metal2 of the macro
+
+Magic writes every shape of the VDDL net into the pin, including the Metal1
+that takes VDDL from the rail to the thin devices. ``cells/lef.tcl``
+therefore moves the VDDL pin's shapes off Metal2 into the macro's
+obstructions, so that a router joins VDDL only at the rail.
+
+The check exits 0 when the cell passes, 1 with a line for each violation,
+and 2 when it cannot judge a cell: a missing or garbled LEF, a missing or
+unreadable GDS, a cell missing from either, and a GDS without Metal1, NWell
+or the boundary. ``tests/template_check.test`` holds it to the library's six
+cells and to cases that ``tests/cases/template_check/cases.py`` makes from
+them at test time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Test
+     - Case
+   * - check-1.1, check-1.2
+     - every cell passes, and lsdn_x1 is judged with the tall band
+   * - check-2.1 to check-2.4
+     - VDDL on a Metal1 rail fails, VDDL Metal1 0.500 um from the VSS edge
+       passes and 0.495 um fails, a VDDL pin with Metal1 fails, and the
+       VDDL rail 5 nm high fails in the GDS and in the LEF
+   * - check-3.1, check-3.2
+     - a site and a macro 5 nm short fail
+   * - check-4.1 to check-4.3
+     - an island 0.900 um from a side edge passes and 0.895 um fails, a tall
+       island 1.250 um away passes and 1.245 um fails, and a tall island under
+       the standard band fails
+   * - check-5.1, check-5.2
+     - a cut-out 0.860 um wide passes and 0.855 um fails, and one 0.425 um
+       from a side edge fails
+   * - check-6.1
+     - a pin with room for one via fails
+   * - check-7.1, check-7.2
+     - a missing LEF, a garbled LEF, a missing GDS and a call without its
+       arguments fail with exit status 2
+
+The fault vddl_metal1 (tests/faults/vddl_metal1.patch) draws the VDDL rail
+and its pin on Metal1 in ``template::rails``. In signoff's faults check the
+template check then prints "GDS labels VDDL on Metal1, not on Metal2 alone"
+for every cell, with the rail and pin failures beside it.
+
 Next to the kit's core rows
 ---------------------------
 

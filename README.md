@@ -101,7 +101,7 @@ make signoff
 make test
 ```
 
-`make signoff` rebuilds every view from source, runs the hardening deck and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells, because the characteriser's tests compare the committed Liberty with the extracted netlists and the benches' tests run the hold, cold and toggle benches on the extracted lsup_x1. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
+`make signoff` rebuilds every view from source, runs the hardening deck and the template check, and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells, because the characteriser's tests compare the committed Liberty with the extracted netlists and the benches' tests run the hold, cold and toggle benches on the extracted lsup_x1. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
 
 | target | does |
 |---|---|
@@ -111,6 +111,7 @@ make test
 | `make lib` | characterises every cell in ngspice at both corners and writes the Liberty files to build/lib/ |
 | `make verilog` | writes each cell's Verilog model with its specify block from the typical Liberty to build/verilog/ |
 | `make floorplans` | runs signoff's drc and abutment on the device floorplans of lsup_x1 and lsdn_x1 in tests/cases/ |
+| `make template` | runs the template check (checks/template.py) on every cell's GDS and the built LEF against the numbers of doc/template.rst |
 | `make harden` | runs the hardening deck (checks/harden.py) on every cell's GDS and writes build/harden/CELL.json; doc/hardening.rst describes it |
 | `make update` | copies the rebuilt LEF, Liberty and Verilog models into lef/, lib/ and cells/ for committing |
 | `make clean` | removes build/ |
