@@ -75,9 +75,9 @@ update: lef verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
 # The characteriser's tests compare the committed Liberty with the extracted
-# netlists, and the benches' tests run on the extracted lsup_x1, so the tests
-# need the extraction first.
-test: extract
+# netlists, the benches' tests run on the extracted cells, and the template
+# check's tests read the built LEF, so the tests need those first.
+test: extract lef
 	tclsh tests/all.tcl
 
 floorplans: mag

@@ -101,7 +101,7 @@ make signoff
 make test
 ```
 
-`make signoff` rebuilds every view from source, runs the hardening deck and the template check, and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells, because the characteriser's tests compare the committed Liberty with the extracted netlists and the benches' tests run the hold, cold and toggle benches on the extracted lsup_x1. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
+`make signoff` rebuilds every view from source, runs the hardening deck and the template check, and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells and writes the LEF, because the characteriser's tests compare the committed Liberty with the extracted netlists the benches' tests run the hold, cold, toggle and contention benches on the extracted cells, and the template check's tests read the built LEF. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
 
 | target | does |
 |---|---|
