@@ -10,13 +10,13 @@ script prints each stage's wall time at its end.
 Measured stages
 ---------------
 
-The latest two-core run was made at commit fccb40c on an eight-core machine,
+The latest two-core run was made at commit bd31bbf on an eight-core machine,
 restricted to cores 0 and 1 with ``taskset -c 0,1`` so that ``nproc`` gave 2
-and every stage ran with two jobs. The run at 08aa34e, made the same way
-with four cells instead of six, is kept beside it for comparison. Neither
-run was repeated, and the spread between runs on this machine is not known.
-An earlier run at 4f28f34 took about twice as long as a run at 3da376f for
-the same work, so a difference of that size between two single runs says
+and every stage ran with two jobs. The run at fccb40c, made the same way
+before the template check, is kept beside it for comparison. Neither run was
+repeated, and the spread between runs on this machine is not known. An
+earlier run at 4f28f34 took about twice as long as a run at 3da376f for the
+same work, so a difference of that size between two single runs says
 little.
 
 .. list-table::
@@ -25,35 +25,35 @@ little.
 
    * - Stage
      - Budget on 2 cores
+     - 2 cores at bd31bbf
      - 2 cores at fccb40c
-     - 2 cores at 08aa34e
-     - What ran at fccb40c
+     - What ran at bd31bbf
    * - Installs and ``make test``
      - 5 min
+     - 120 s
      - 142 s
-     - 134 s
-     - apt installs (3 s), the extraction that the tests read, and 348
-       tcltest cases in twelve files, run as many files at a time as there
-       are cores. The cases include whole runs of the hold, cold, toggle and
-       contention benches on the extracted cells, the toggle bench's sweep
-       of 16 rates and its bisection at the slow corner, the hardening deck
-       on eleven layouts and the six cells, and nine OpenROAD runs for the
-       supply check
+     - apt installs (4 s), the extraction and LEF that the tests read, and
+       364 tcltest cases in thirteen files, run as many files at a time as
+       there are cores. The cases include whole runs of the hold, cold,
+       toggle and contention benches on the extracted cells, the toggle
+       bench's sweep of 16 rates and its bisection at the slow corner, the
+       hardening deck and the template check on their cases and the six
+       cells, and nine OpenROAD runs for the supply check
    * - Cells, LEF, extraction
      - 3 min
      - 4 s
-     - 3 s
+     - 4 s
      - ``make mag lef extract`` for tap, fill, inv_x1, lsup_x1, lsdn_x1 and
        isolo_x1, and the extraction of the kit's sg13g2_buf_1
-   * - Hardening deck
+   * - Hardening deck and template check
      - within the 3 min above
+     - 3 s
      - 1 s
-     - 1 s
-     - ``make harden`` on the six cells
+     - ``make harden`` and ``make template`` on the six cells
    * - Characterisation, two corners
      - 10 min
+     - 100 s
      - 127 s
-     - 42 s
      - ``make lib verilog`` for the six cells
    * - Block place and route, GDS
      - 5 min
@@ -62,17 +62,17 @@ little.
      - no block yet
    * - ``signoff run`` with benches and faults
      - 30 min
+     - 95 s
      - 86 s
-     - 70 s
      - drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock,
        rebuilt and spec on six cells, with the benches hold_lsup_x1,
        cold_lsup_x1, toggle_lsup_x1, toggle_cold_lsup_x1 and
-       contend_lsdn_x1 and the faults lsup_feedback_cut, lsup_ring_segment
-       and isolo_swap
+       contend_lsdn_x1 and the faults lsup_feedback_cut, lsup_ring_segment,
+       isolo_swap and vddl_metal1
    * - CI in all
      - 53 min planned, 60 min limit
+     - 322 s
      - 360 s
-     - 250 s
      -
 
 The toggle bench is the largest of the benches so far. At each corner it
@@ -82,7 +82,7 @@ the signoff stage at bcf70d9. signoff runs each ``no_corners`` bench once at
 each of its two corners, with the same figures, so hold_lsup_x1,
 cold_lsup_x1 and toggle_cold_lsup_x1 each run twice. The fault
 lsup_feedback_cut took 3 s, because it redraws one cell and runs lvs on it,
-and the three faults together took 10 s at fccb40c.
+and the four faults together took 15 s at bd31bbf.
 
 The figures cover only what exists today. The block, most benches and most
 faults are still to come, so the measured total says nothing yet about the

@@ -2,7 +2,7 @@
 
 mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter, one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off, one down-shifter, lsdn_x1, and the isolation cell isolo_x1, which clamps its output low while ISO is high.
 
-Status: in the clean-clone CI run at fccb40c, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml` and the project's hardening deck. lsup_x1 meets its hold, cold contention and toggle rows, lsdn_x1 its contention row, and the planted feedback, ring and A and ISO faults are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the routed block, the template check, the power-aware models and the critical-charge, isolation and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
+Status: in the clean-clone CI run at bd31bbf, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, and the project's hardening deck and template check. lsup_x1 meets its hold, cold contention and toggle rows, lsdn_x1 its contention row, and the four planted faults (feedback, ring, A and ISO, VDDL on Metal1) are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the routed block, the power-aware models and the critical-charge, isolation and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
 
 Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device generators. The cells share the site `mostrand_hv`, 0.48 um wide and 6.72 um high. VDD (3.3 V) and VSS are Metal1 rails on the top and bottom edges, and VDDL (1.2 V) is a Metal2 rail that runs through every cell.
 
@@ -101,7 +101,7 @@ make signoff
 make test
 ```
 
-`make signoff` rebuilds every view from source, runs the hardening deck and the template check, and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells and writes the LEF, because the characteriser's tests compare the committed Liberty with the extracted netlists the benches' tests run the hold, cold, toggle and contention benches on the extracted cells, and the template check's tests read the built LEF. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
+`make signoff` rebuilds every view from source, runs the hardening deck and the template check, and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells and writes the LEF, because the characteriser's tests compare the committed Liberty with the extracted netlists, the benches' tests run the hold, cold, toggle and contention benches on the extracted cells, and the template check's tests read the built LEF. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
 
 | target | does |
 |---|---|
