@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+from cell_layout import Undecided, read_layout
+
 USAGE = "usage: harden.py CELL GDS SCHEMATIC REPORT"
 
 LIMIT_UM = 1.0
@@ -27,10 +29,6 @@ LAYERS = {
 
 # the tap ring that each kind of pair needs
 RING = {"PMOS": "ntap1", "NMOS": "ptap1"}
-
-
-class Undecided(Exception):
-    pass
 
 
 # schematic
@@ -70,20 +68,6 @@ def needed_layers(models):
 
 
 # layout
-
-def read_layout(path, cell):
-    if not os.path.isfile(path):
-        raise Undecided(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Undecided(f"cannot read the GDS {path}: {str(error).splitlines()[0]}")
-    top = layout.cell(cell)
-    if top is None:
-        raise Undecided(f"{path} has no cell {cell}")
-    return layout, top
-
 
 def layer_indices(layout, needed):
     indices = {}

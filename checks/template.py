@@ -5,6 +5,8 @@ import sys
 
 import klayout.db as db
 
+from cell_layout import Undecided, read_layout
+
 USAGE = "usage: template.py CELL GDS MACRO_LEF SITE_LEF"
 
 # The template's numbers, in um, as doc/template.rst gives them. They are
@@ -48,10 +50,6 @@ LAYERS = {
 NEEDED = ("Metal1", "NWell", "boundary")
 
 DBU = 0.001
-
-
-class Undecided(Exception):
-    pass
 
 
 def nm(um):
@@ -242,18 +240,9 @@ def access_points(macro, width, name):
 # GDS
 
 def read_gds(path, cell):
-    if not os.path.isfile(path):
-        raise Undecided(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Undecided(f"cannot read the GDS {path}: {str(error).splitlines()[0]}")
+    layout, top = read_layout(path, cell)
     if abs(layout.dbu - DBU) > 1e-12:
         raise Undecided(f"{path} has a database unit of {layout.dbu} um, not {DBU}")
-    top = layout.cell(cell)
-    if top is None:
-        raise Undecided(f"{path} has no cell {cell}")
     regions = {}
     indices = {}
     for name, (layer, datatype) in LAYERS.items():
