@@ -7,7 +7,7 @@ DRIVERS := sg13g2_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
-.PHONY: all mag lef extract lib verilog harden template signoff test floorplans update kit clean
+.PHONY: all mag lef extract lib verilog harden template block block-gds signoff test floorplans update kit clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -65,7 +65,29 @@ template: mag lef
 	    build/lef/site.lef || status=1; \
 	done; exit $$status
 
-signoff: mag lef extract lib verilog harden template
+# The block is placed and routed from the committed LEF and Liberty, and its
+# GDS is merged from the cells' GDS, which carry the full ThickGateOx.
+BLOCK := build/block
+BLOCK_LEF := lef/site.lef lef/mostrand.lef
+
+block: $(BLOCK)/routed.def
+
+$(BLOCK)/routed.def: block/flow.tcl block/supplies.tcl block/central.v $(BLOCK_LEF) \
+		lib/mostrand_typ_3p30v_1p20v_25c.lib | kit
+	@mkdir -p $(BLOCK)
+	@openroad -exit -no_init -no_splash block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
+	  || { tail -20 $(BLOCK)/flow.log; echo "block: openroad failed, see $(BLOCK)/flow.log" >&2; exit 1; }
+	@grep 'Number of violations' $(BLOCK)/flow.log | tail -1
+	@grep 'Total wire length =' $(BLOCK)/flow.log | tail -1
+
+block-gds: $(BLOCK)/routed.gds
+
+$(BLOCK)/routed.gds: $(BLOCK)/routed.def block/merge.py $(GDS) $(BLOCK_LEF)
+	@if [ -z "$(PYTHON_EXE)" ]; then \
+	  echo "PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 1; fi
+	$(PYTHON_EXE) block/merge.py $< build/gds $@ $(BLOCK_LEF)
+
+signoff: mag lef extract lib verilog harden template block block-gds
 	signoff run $(CONFIG)
 
 update: lef verilog
