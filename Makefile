@@ -77,8 +77,8 @@ $(BLOCK)/routed.def: block/flow.tcl block/supplies.tcl block/central.v $(BLOCK_L
 	@mkdir -p $(BLOCK)
 	@openroad -exit -no_init -no_splash block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
 	  || { tail -20 $(BLOCK)/flow.log; echo "block: openroad failed, see $(BLOCK)/flow.log" >&2; exit 1; }
-	@grep 'Number of violations' $(BLOCK)/flow.log | tail -1
-	@grep 'Total wire length =' $(BLOCK)/flow.log | tail -1
+	@grep 'Number of violations' $(BLOCK)/route.log | tail -1
+	@grep 'Total wire length =' $(BLOCK)/route.log | tail -1
 
 block-gds: $(BLOCK)/routed.gds
 

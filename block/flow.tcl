@@ -72,7 +72,6 @@ pdngen
 # pdngen finds no VDDL shapes on Metal2 to connect to, so each row's rail
 # gets a special wire of its own before the straps are made. The rail lies
 # 1.68 um from the row's VSS edge, which is the top edge in an MX row.
-set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 set metal2 [$tech findLayer Metal2]
 set vddl [$block findNet VDDL]
@@ -104,8 +103,9 @@ pdngen
 
 # routing
 set_routing_layers -signal Metal2-Metal5
-global_route -verbose
-detailed_route -output_drc $build/route_drc.rpt -verbose 1
+tee -file $build/route.log {global_route -verbose}
+tee -file $build/route.log -append \
+    "detailed_route -output_drc $build/route_drc.rpt -verbose 1"
 check_placement -verbose
 
 # results
