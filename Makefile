@@ -7,7 +7,7 @@ DRIVERS := sg13g2_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
-.PHONY: all mag lef extract lib verilog harden template block block-gds signoff test floorplans update kit clean
+.PHONY: all mag lef extract lib verilog harden template block block-gds block-picture signoff test floorplans update kit clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -86,6 +86,11 @@ $(BLOCK)/routed.gds: $(BLOCK)/routed.def block/merge.py $(GDS) $(BLOCK_LEF)
 	@if [ -z "$(PYTHON_EXE)" ]; then \
 	  echo "PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 1; fi
 	$(PYTHON_EXE) block/merge.py $< build/gds $@ $(BLOCK_LEF)
+
+block-picture: $(BLOCK)/routed.png
+
+$(BLOCK)/routed.png: $(BLOCK)/routed.gds block/picture.py
+	$(PYTHON_EXE) block/picture.py $< $@
 
 signoff: mag lef extract lib verilog harden template block block-gds
 	signoff run $(CONFIG)
