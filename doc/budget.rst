@@ -78,8 +78,9 @@ little.
 The block stage is not in a whole CI run yet. ``make block block-gds`` alone
 from an empty ``build/block``, under the same ``taskset`` at 60824c9, took
 2.0 s for the central-cell block (``doc/block.rst``), against its 5 minutes.
-The fault block_vddl_straps rebuilds that block in a copy, and the five
-faults together took 43 s there.
+The fault block_vddl_straps rebuilds that block in a copy. The faults check
+with all five faults took 43 s at 60824c9, on all eight cores and not under
+``taskset``.
 
 The toggle bench is the largest of the benches so far. At each corner it
 makes 2 runs for its duty figures and 14 for its rate, and the 14 run one
