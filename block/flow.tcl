@@ -49,7 +49,7 @@ set_io_pin_constraint -pin_names {ISO TXOFF S[0] S[1]} -region right:*
 place_pins -hor_layers Metal3 -ver_layers Metal4
 
 # placement
-global_placement -density 0.5 -skip_nesterov_place
+global_placement -density 0.5
 detailed_placement
 check_placement -verbose
 write_db $build/placed.odb
