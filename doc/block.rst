@@ -13,7 +13,7 @@ through one lsdn_x1 each. The netlist is ``block/central.v`` with top
 OpenROAD, and ``make block-gds`` merges its GDS with ``block/merge.py`` in
 KLayout. ``make block-picture`` draws ``build/block/routed.png`` from that
 GDS with ``block/picture.py``. Every figure below comes from one run of
-these targets at commit 60824c9. Two runs at that commit wrote the same
+these targets at commit a16f9d4. Two runs at that commit wrote the same
 DEF. The flow runs OpenROAD with two threads.
 
 Flow
@@ -170,8 +170,9 @@ second pdngen pass holds the first pass's shapes and these wires as an
 existing grid, and a grid of its own adds two Metal4 VDDL straps, 0.60 um
 wide, and connects them down to the rails with Via2 and Via3 at all eight
 crossings. pdngen adds a Metal3 patch of 0.72 um by 0.20 um to each stack,
-because the Via3 pad alone is under Metal3's minimum area of 0.144 um². An
-existing grid takes no pins, so the flow makes the VDDL straps pins itself.
+because the Via3 pad alone is under Metal3's minimum area of 0.144 um². The
+VDDL straps are the block's VDDL pins, as the first pass's straps are its
+VDD and VSS pins.
 
 Signals cross the rows on Metal4, because each row's VDDL rail closes
 Metal2.
@@ -211,7 +212,7 @@ Cells
 Routing
 -------
 
-Signals route on Metal2 to Metal5. The global router estimated 216 um of
+Signals route on Metal2 to Metal5. The global router estimated 252 um of
 wire. The detailed router ended its first iteration with no violation, so
 it ran no other.
 
@@ -224,7 +225,7 @@ it ran no other.
    * - Violations after iteration 0
      - 0
    * - Wire length
-     - 175 um, of which 6 um on Metal2, 152 um on Metal3 and 16 um on Metal4
+     - 192 um, of which 13 um on Metal2, 170 um on Metal3 and 8 um on Metal4
    * - Vias
      - 28
 
@@ -232,7 +233,7 @@ Checks
 ------
 
 ``signoff run signoff/mostrand.toml --only routed`` reads
-``build/block/routed.odb`` and ``build/block/routed.gds``. At 60824c9 it
+``build/block/routed.odb`` and ``build/block/routed.gds``. At a16f9d4 it
 passed. Every row cell is used as now drawn, the kit's KLayout DRC found no
 violation, and LVS matched 30 devices.
 
@@ -246,4 +247,4 @@ runs it and prints its verdict, and ``signoff/pending`` records the refusal
 under ``plan:early:central``.
 
 On two cores (``taskset -c 0,1``), ``make block block-gds`` from an empty
-``build/block`` took 2.0 s.
+``build/block`` took 1.6 s.

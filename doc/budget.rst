@@ -76,10 +76,10 @@ little.
      -
 
 The block stage is not in a whole CI run yet. ``make block block-gds`` alone
-from an empty ``build/block``, under the same ``taskset`` at 60824c9, took
-2.0 s for the central-cell block (``doc/block.rst``), against its 5 minutes.
+from an empty ``build/block``, under the same ``taskset`` at a16f9d4, took
+1.6 s for the central-cell block (``doc/block.rst``), against its 5 minutes.
 The fault block_vddl_straps rebuilds that block in a copy. The faults check
-with all five faults took 43 s at 60824c9, on all eight cores and not under
+with all five faults took 43 s at a16f9d4, on all eight cores and not under
 ``taskset``.
 
 The toggle bench is the largest of the benches so far. At each corner it

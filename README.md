@@ -2,7 +2,7 @@
 
 mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter, one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off, one down-shifter, lsdn_x1, and the isolation cell isolo_x1, which clamps its output low while ISO is high.
 
-Status: in the clean-clone CI run at bd31bbf, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, and the project's hardening deck and template check. lsup_x1 meets its hold, cold contention and toggle rows, lsdn_x1 its contention row, and the four planted faults (feedback, ring, A and ISO, VDDL on Metal1) are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the full demonstrator block, the power-aware models and the critical-charge, isolation and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell. Since that run, the central-cell block is placed and routed by `make block block-gds`, passes `signoff run signoff/mostrand.toml --only routed` at 60824c9 and catches its VDDL fault (doc/block.rst). It has not been through a clean-clone CI run yet.
+Status: in the clean-clone CI run at bd31bbf, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, and the project's hardening deck and template check. lsup_x1 meets its hold, cold contention and toggle rows, lsdn_x1 its contention row, and the four planted faults (feedback, ring, A and ISO, VDDL on Metal1) are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the full demonstrator block, the power-aware models and the critical-charge, isolation and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell. Since that run, the central-cell block is placed and routed by `make block block-gds`, passes `signoff run signoff/mostrand.toml --only routed` at a16f9d4 and catches its VDDL fault (doc/block.rst). It has not been through a clean-clone CI run yet.
 
 Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device generators. The cells share the site `mostrand_hv`, 0.48 um wide and 6.72 um high. VDD (3.3 V) and VSS are Metal1 rails on the top and bottom edges, and VDDL (1.2 V) is a Metal2 rail that runs through every cell.
 
