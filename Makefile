@@ -66,7 +66,9 @@ template: mag lef
 	done; exit $$status
 
 # The block is placed and routed from the committed LEF and Liberty, and its
-# GDS is merged from the cells' GDS, which carry the full ThickGateOx.
+# GDS is merged from the cells' GDS, which carry the full ThickGateOx. The
+# last run's results are removed first, so that a failed run leaves no
+# database for the routed check to read.
 BLOCK := build/block
 BLOCK_LEF := lef/site.lef lef/mostrand.lef
 
@@ -75,6 +77,7 @@ block: $(BLOCK)/routed.def
 $(BLOCK)/routed.def: block/flow.tcl block/supplies.tcl block/central.v $(BLOCK_LEF) \
 		lib/mostrand_typ_3p30v_1p20v_25c.lib | kit
 	@mkdir -p $(BLOCK)
+	@rm -f $(BLOCK)/placed.odb $(BLOCK)/routed.*
 	@openroad -exit -no_init -no_splash block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
 	  || { tail -20 $(BLOCK)/flow.log; echo "block: openroad failed, see $(BLOCK)/flow.log" >&2; exit 1; }
 	@grep 'Number of violations' $(BLOCK)/route.log | tail -1
