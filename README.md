@@ -94,6 +94,12 @@ The drawn lsup_x1 keeps Y at its last value while VDDL is off and VDD stays up. 
 
 The cell names are the specification's and carry no library prefix. A design module that has a cell's name, such as a JTAG TAP named `tap`, collides with the cell's model in Icarus Verilog and in any tool that reads both, so such a module must be renamed. The models list their ports in the order of each cell's `.subckt` line, such as (A, Y), where the kit's cells list (Y, A), so instances must connect by name.
 
+### Gate-level test of the central-cell block
+
+tests/block.test compiles the routed netlist build/block/routed.v, which `make block` writes, in Icarus Verilog with the cells' Verilog models and the testbench tests/cases/block/central_test.v. The specify delays of the models are applied (`-gspecify`). The testbench drives all 16 combinations of TXEN, ISO and S[1:0] and checks TXOFF = !TXEN | ISO and STATUS = S after each change. It prints one line for each failed check and ends with the line `N checks, M failed`. The test passes only on a log that ends in that line with no failed check and no other line. A missing netlist, a failed compile or run and a log without its closing line all fail.
+
+The planted fault tests/faults/block_isolo_swap.patch swaps the nets on the A and ISO pins of the isolo_x1 instance in a copy of block/central.v, and the test expects it to fail TXOFF wherever TXEN and ISO differ. The same swap is made in a copy of the routed netlist by a procedure of the test. Until the routed netlist is written, block-1.1 and block-1.5 fail with "no routed netlist build/block/routed.v; run make block".
+
 ## Building and signing off
 
 ```
