@@ -105,9 +105,10 @@ update: lef verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
 # The characteriser's tests compare the committed Liberty with the extracted
-# netlists, the benches' tests run on the extracted cells, and the template
-# check's tests read the built LEF, so the tests need those first.
-test: extract lef
+# netlists, the benches' tests run on the extracted cells, the template
+# check's tests read the built LEF and the gate-level test reads the routed
+# block, so the tests need those first.
+test: extract lef block
 	tclsh tests/all.tcl
 
 floorplans: mag

@@ -52,6 +52,12 @@ place_pins -hor_layers Metal3 -ver_layers Metal4
 global_placement -density 0.5
 detailed_placement
 check_placement -verbose
+
+# tap distance
+# signoff's early check cannot run on a library, so the flow holds every
+# placed cell to the kit's latch-up distance itself.
+source block/taps.tcl
+puts [taps::check [taps::rows_of $block]]
 write_db $build/placed.odb
 
 # fill and supplies

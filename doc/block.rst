@@ -86,7 +86,13 @@ Rows meet VSS to VSS and VDD to VDD, so every MX row has its VSS edge at its
 top. The cells carry SYMMETRY X Y, because tapcell and the placers leave
 every MX row empty and report nothing when a macro has SYMMETRY Y alone.
 Taps come from ``tapcell -distance 17``, the template's tap distance, with
-tap as both tap cell and end cap.
+tap as both tap cell and end cap. After detailed placement the flow holds
+every placed cell to the kit's latch-up distance (LU.a and LU.b, 20 um) with
+``block/taps.tcl``. It measures from each cell's centre to the centre of the
+nearest tap in its row, and stops the flow before ``placed.odb`` is written
+when a cell lies farther. tests/taps.test holds it to a cell 20.00 um and
+20.01 um away, to the nearer of two taps and the farther of two cells in
+either order, and to a row without a tap.
 
 Pins
 ----
@@ -244,7 +250,21 @@ VDDL as a net of its own, and routed fails.
 signoff 1.6c refuses the early tap check (``--early``) for a library of
 kind cells, with the placed database, a DEF or a Verilog netlist alike. CI
 runs it and prints its verdict, and ``signoff/pending`` records the refusal
-under ``plan:early:central``.
+under ``plan:early:central``. The flow's own tap check stands in for it.
+
+Gate-level test
+---------------
+
+tests/block.test runs the routed netlist, ``build/block/routed.v``, in
+Icarus Verilog with the cells' models and their specify delays. The bench,
+``tests/cases/block/central_test.v``, steps through all 16 combinations of
+TXEN, ISO and S[1:0], waits 5 ns at each, and checks TXOFF = !TXEN | ISO and
+STATUS = S, 32 checks in all, an X or Z counting as a failure. block-1.2
+and block-1.5 swap the A and ISO connections of the isolo_x1 instance, in a
+copy of ``block/central.v`` by the patch
+``tests/faults/block_isolo_swap.patch`` and in a copy of the routed netlist,
+and both must fail. block-1.3 and block-1.4 fail a missing netlist, a run
+that stops before its closing line and garbled closing lines.
 
 On two cores (``taskset -c 0,1``), ``make block block-gds`` from an empty
 ``build/block`` took 1.6 s.
