@@ -14,7 +14,8 @@ OpenROAD, and ``make block-gds`` merges its GDS with ``block/merge.py`` in
 KLayout. ``make block-picture`` draws ``build/block/routed.png`` from that
 GDS with ``block/picture.py``. Every figure below comes from one run of
 these targets at commit a16f9d4. Two runs at that commit wrote the same
-DEF. The flow runs OpenROAD with two threads.
+DEF, and so did the clean-clone CI run at fb020b9, after the flow had gained
+its tap check. The flow runs OpenROAD with two threads.
 
 Flow
 ----

@@ -28,15 +28,16 @@ tests/cases/ to confirm the 16-track row, and ``make floorplans`` runs
 signoff's drc and abutment on it and on the lsup_x1 floorplan through
 tests/cases/floorplans.toml. The six cells are characterised at both
 corners, and logic, liberty, arcs and rebuilt pass on their Liberty files and
-Verilog models. lsup_x1 was redrawn at 22 sites with a 0.7 um pair and a
+Verilog models. The central block (doc/block.rst) places and routes tap,
+fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 and passes signoff routed.
+lsup_x1 was redrawn at 22 sites with a 0.7 um pair and a
 1.2/3.0 um output stage, and has its hold, cold and toggle benches
 (doc/benches.rst) and its feedback fault. lsdn_x1 has its keeper in a tall
 VDDL island and its contention bench, and isolo_x1 its A and ISO fault. The supply connection for users of the views
 (block/supplies.tcl) and the supply check (checks/supply.tcl) exist with
 their tests. The hardening deck (checks/harden.py) holds every cell to the
 project's ring and spacing rules, and the template check
-(checks/template.py) holds every cell's GDS and LEF to doc/template.rst. No
-block exists yet.
+(checks/template.py) holds every cell's GDS and LEF to doc/template.rst.
 
 R1. Ringed PMOS pair in the VDD band
 ====================================
@@ -220,11 +221,14 @@ R6. Sense of the LVDS enable path
      - lsup_x1, isolo_x1 and inv_x4 give ``TXOFF = !TXEN | ISO``, and inv_x1
        gives TXON.
    * - Status
-     - Not built yet.
+     - Covered for the central block, whose last stage is inv_x1 and gives
+       TXOFF. The full demonstrator with inv_x4 and TXON is not built yet.
    * - Covered by
-     - Not built yet. A gate-level test of the routed block's netlist in
-       Icarus Verilog with ISO high and EN low is held under
-       plan:test:gate_level, and the routed block under mostrand:routed.
+     - block-1.1 runs the routed netlist of the central block in Icarus
+       Verilog and checks TXOFF = !TXEN | ISO in every input state, and
+       block-1.2 and block-1.5 fail copies with A and ISO swapped at the
+       isolo_x1 instance (doc/block.rst). The full demonstrator's test, with
+       EN low, is held under plan:test:gate_level.
 
 R7. Ends of the search ranges
 =============================
@@ -309,13 +313,14 @@ R9. Tap distance at the row starts
      - The block uses ``tapcell -distance 17`` with the tap cell, which is
        1.92 um wide, as the end cap of every row.
    * - Status
-     - Not built yet, because the block does not exist.
+     - Covered for the central block, whose rows start and end with a tap.
+       signoff's own early tap rule cannot run on a library and stands in
+       signoff/pending under plan:early:central.
    * - Covered by
-     - Not built yet. signoff routed, which runs the kit's DRC on the block,
-       is held under mostrand:routed. The tap rule of ``signoff run --early``
-       on the placed block is held under plan:block:central. signoff drc
-       already places each row cell between taps, but that does not reach the
-       row starts that this finding is about.
+     - signoff routed, which passed in the clean-clone CI run at fb020b9 and
+       runs the kit's DRC on the block, and the flow's tap check
+       (block/taps.tcl), which stops the flow when a placed cell lies more
+       than 20 um from a tap in its row, with taps-1.1 to taps-1.4.
 
 R10. Pin access tracks
 ======================
@@ -338,7 +343,9 @@ R10. Pin access tracks
        three Via1 places on the tracks.
    * - Covered by
      - The template check's pin rule, with check-6.1 failing a pin that has
-       room for one via. The routed block is held under mostrand:routed.
+       room for one via, and the central block, whose tracks follow the site
+       and which routed with no violation in one router iteration and passed
+       signoff routed in the CI run at fb020b9.
 
 R11. Transient step of the characteriser
 ========================================
@@ -494,14 +501,14 @@ S2. Flipped rows left empty
        ``cells/lef.tcl`` refuses a macro that does not say it. The site keeps
        SYMMETRY Y.
    * - Status
-     - Partly covered. The committed LEF says SYMMETRY X Y for tap, fill,
-       inv_x1 and lsup_x1. No block has been placed with it yet.
+     - Covered. The committed LEF says SYMMETRY X Y for every cell, and the
+       central block places cells in both of its MX rows.
    * - Covered by
      - views-4.1 and views-4.2 in ``make test`` read the rebuilt and the
        committed LEF, views-4.3 the site, and views-5.2 gives
-       ``cells/lef.tcl`` a macro with SYMMETRY Y alone. The placed block,
-       which shows cells in the flipped rows, is held under
-       plan:block:central and mostrand:routed.
+       ``cells/lef.tcl`` a macro with SYMMETRY Y alone. The central block,
+       with rows R0, MX, R0 and MX, passed signoff routed in the CI run at
+       fb020b9 (doc/block.rst).
 
 S3. VDDL rails out of pdngen's reach
 ====================================
@@ -521,13 +528,12 @@ S3. VDDL rails out of pdngen's reach
        rail with OpenDB and runs pdngen a second time with the existing grid
        and Metal4 VDDL straps down to Metal2.
    * - Status
-     - Not built yet, because the block does not exist.
+     - Covered. block/flow.tcl draws a Metal2 VDDL wire over each row's rail
+       and a second pdngen grid with Metal4 VDDL straps down to Metal2.
    * - Covered by
-     - Not built yet. The block and its script are held under
-       plan:block:central and mostrand:routed. The fault that leaves the
-       VDDL straps out is held under plan:fault:block_vddl_straps. It can
-       only be caught once the block holds a VDDL device, since a floating
-       VDDL passes routed while the block has only tap, fill and inv_x1.
+     - signoff routed on the central block, which holds lsup_x1 and lsdn_x1,
+       in the CI run at fb020b9, and the fault block_vddl_straps, which
+       leaves the VDDL wires and straps out and is caught by routed's LVS.
 
 S4. The kit's deck beside kit core rows
 =======================================

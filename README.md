@@ -2,7 +2,7 @@
 
 mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter, one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off, one down-shifter, lsdn_x1, and the isolation cell isolo_x1, which clamps its output low while ISO is high.
 
-Status: in the clean-clone CI run at bd31bbf, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, and the project's hardening deck and template check. lsup_x1 meets its hold, cold contention and toggle rows, lsdn_x1 its contention row, and the four planted faults (feedback, ring, A and ISO, VDDL on Metal1) are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the full demonstrator block, the power-aware models and the critical-charge, isolation and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell. Since that run, the central-cell block is placed and routed by `make block block-gds`, passes `signoff run signoff/mostrand.toml --only routed` at a16f9d4 and catches its VDDL fault (doc/block.rst). It has not been through a clean-clone CI run yet.
+Status: in the clean-clone CI run at fb020b9, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, and the project's hardening deck and template check. The central block of those cells (doc/block.rst) passes routed and its gate-level test. lsup_x1 meets its hold, cold contention and toggle rows, lsdn_x1 its contention row, and the five planted faults (feedback, ring, A and ISO, VDDL on Metal1, the block's VDDL straps) are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the full demonstrator, the power-aware models and the critical-charge, isolation and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
 
 Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device generators. The cells share the site `mostrand_hv`, 0.48 um wide and 6.72 um high. VDD (3.3 V) and VSS are Metal1 rails on the top and bottom edges, and VDDL (1.2 V) is a Metal2 rail that runs through every cell.
 
@@ -98,7 +98,7 @@ The cell names are the specification's and carry no library prefix. A design mod
 
 tests/block.test compiles the routed netlist build/block/routed.v, which `make block` writes, in Icarus Verilog with the cells' Verilog models and the testbench tests/cases/block/central_test.v. The specify delays of the models are applied (`-gspecify`). The testbench drives all 16 combinations of TXEN, ISO and S[1:0] and checks TXOFF = !TXEN | ISO and STATUS = S after each change. It prints one line for each failed check and ends with the line `N checks, M failed`. The test passes only on a log that ends in that line with no failed check and no other line. A missing netlist, a failed compile or run and a log without its closing line all fail.
 
-The planted fault tests/faults/block_isolo_swap.patch swaps the nets on the A and ISO pins of the isolo_x1 instance in a copy of block/central.v, and the test expects it to fail TXOFF wherever TXEN and ISO differ. The same swap is made in a copy of the routed netlist by a procedure of the test. Until the routed netlist is written, block-1.1 and block-1.5 fail with "no routed netlist build/block/routed.v; run make block".
+The planted fault tests/faults/block_isolo_swap.patch swaps the nets on the A and ISO pins of the isolo_x1 instance in a copy of block/central.v, and the test expects it to fail TXOFF wherever TXEN and ISO differ. The same swap is made in a copy of the routed netlist by a procedure of the test. `make test` builds the block first, because the test reads the routed netlist.
 
 ## Building and signing off
 
@@ -107,7 +107,7 @@ make signoff
 make test
 ```
 
-`make signoff` rebuilds every view from source, runs the hardening deck and the template check, and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells and writes the LEF, because the characteriser's tests compare the committed Liberty with the extracted netlists, the benches' tests run the hold, cold, toggle and contention benches on the extracted cells, and the template check's tests read the built LEF. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
+`make signoff` rebuilds every view from source, runs the hardening deck and the template check, places and routes the central block, and signs off the library with `signoff run signoff/mostrand.toml`. `make test` is the project's test command. It first extracts the cells and writes the LEF, because the characteriser's tests compare the committed Liberty with the extracted netlists, the benches' tests run the hold, cold, toggle and contention benches on the extracted cells, and the template check's tests read the built LEF. It runs every `tests/*.test` file in a tclsh of its own and ends with a line `N passed, N failed`. It fails when a file does not report its totals, when a test fails that tests/misses does not list, when a listed miss passes, when a test is skipped, and when fewer cases run than tests/expected_count gives.
 
 | target | does |
 |---|---|
@@ -119,6 +119,9 @@ make test
 | `make floorplans` | runs signoff's drc and abutment on the device floorplans of lsup_x1 and lsdn_x1 in tests/cases/ |
 | `make template` | runs the template check (checks/template.py) on every cell's GDS and the built LEF against the numbers of doc/template.rst |
 | `make harden` | runs the hardening deck (checks/harden.py) on every cell's GDS and writes build/harden/CELL.json; doc/hardening.rst describes it |
+| `make block` | places and routes the central block with block/flow.tcl in OpenROAD and writes build/block/placed.odb, routed.odb, routed.def and routed.v; doc/block.rst describes it |
+| `make block-gds` | merges the block's GDS from routed.def and the cells' GDS in build/gds/ with KLayout |
+| `make block-picture` | draws build/block/routed.png from the block's GDS |
 | `make update` | copies the rebuilt LEF, Liberty and Verilog models into lef/, lib/ and cells/ for committing |
 | `make clean` | removes build/ |
 
@@ -171,8 +174,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | cells/ | the row template, the device calls, the batch scripts, and one folder per cell with its .tcl, .cdl and .v |
 | char/ | the characteriser, the Liberty writer and the specify generator |
 | benches/ | the bench scripts that `signoff run` calls |
-| block/ | the supply connection for a block's flow, in OpenDB |
-| checks/ | the project's own checks, so far the supply check |
+| block/ | the central block's Verilog, its OpenROAD flow with its tap check, the GDS merge and picture, and the supply connection for a block's flow |
+| checks/ | the project's own checks: the hardening deck, the template check and the supply check |
 | lef/, lib/ | the committed LEF and Liberty, compared with the rebuilt ones on every sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the reference documents of the library |
