@@ -17,6 +17,13 @@ these targets at commit a16f9d4. Two runs at that commit wrote the same
 DEF, and so did the clean-clone CI run at fb020b9, after the flow had gained
 its tap check. The flow runs OpenROAD with two threads.
 
+.. figure:: block_routed.png
+
+   The routed central block, drawn by ``block/picture.py`` at 1000 by 720
+   pixels from the GDS that ``make block-gds`` merged at 970d37b, whose DEF
+   equals that of fb020b9. The 1.2 V pins are on the left and the 3.3 V pins
+   on the right.
+
 Flow
 ----
 
