@@ -26,6 +26,15 @@ proc bench::inputs {} {
     return [dict create header [char::read_file $header] netlist $netlist folder $folder]
 }
 
+# the corner that signoff runs a bench at
+proc bench::corner_point {} {
+    set point [dict create name [setting SIGNOFF_CORNER] process [setting SIGNOFF_PROCESS]]
+    foreach {key name} {temp SIGNOFF_TEMP vdd SIGNOFF_VDD vddl SIGNOFF_VDDL} {
+        dict set point $key [char::number [setting $name] $name]
+    }
+    return $point
+}
+
 # decks
 
 # Rewrites signoff's header for the bench's own process and temperature.

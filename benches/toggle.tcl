@@ -36,15 +36,6 @@ proc toggle::driver_netlist {} {
 
 # points
 
-# the corner that signoff runs the bench at
-proc toggle::corner_point {} {
-    set point [dict create name [bench::setting SIGNOFF_CORNER] process [bench::setting SIGNOFF_PROCESS]]
-    foreach {key name} {temp SIGNOFF_TEMP vdd SIGNOFF_VDD vddl SIGNOFF_VDDL} {
-        dict set point $key [char::number [bench::setting $name] $name]
-    }
-    return $point
-}
-
 # the contention points of benches/cold.tcl
 proc toggle::cold_points {} {
     return [lmap point [cold::points] {dict set point name cold_[dict get $point name]}]
@@ -347,7 +338,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         if {$mode eq "cold"} {
             toggle::at_cold $context
         } else {
-            toggle::at_corner $context [toggle::corner_point]
+            toggle::at_corner $context [bench::corner_point]
         }
     }
 }
