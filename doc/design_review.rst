@@ -156,7 +156,7 @@ R4. Critical charge of lsdn_x1
        0.80 um fingers, which the tall island holds, a 2.0 um thick NMOS in
        four fingers, a 1.5 um thin keeper on the inner node in five
        0.30 um fingers, and a thin output inverter of 1.2 um (four fingers)
-       and 0.6 um. seu_lsdn_x1 is not built yet.
+       and 0.6 um. seu_lsdn_x1 runs on it at both corners.
    * - First run
      - Before the layout was frozen, the critical charge of the inner node
        and of Y was searched on the netlist extracted at 14d1678, at the
@@ -170,9 +170,11 @@ R4. Critical charge of lsdn_x1
        value, 40.4 fC at Y, lies above the 10 fC row and the 30 fC stretch
        row, so the sizes above were kept.
    * - Covered by
-     - Not built yet. The specification row qcrit_lsdn_x1 is held under
-       mostrand:spec:qcrit_lsdn_x1 and the seu_lsdn_x1 bench under
-       plan:bench:seu_lsdn_x1.
+     - The specification rows qcrit_lsdn_x1 (10 fC) and
+       qcrit_lsdn_x1_stretch (30 fC), judged by signoff on the bench
+       seu_lsdn_x1 (benches/seu.tcl). At a900fa7 its least value was 39.6 fC
+       at the slow corner, at Y, and the inner node took 61.3 fC
+       (doc/hardening.rst).
 
 R5. VDDL Metal1 in the template check
 =====================================
@@ -255,15 +257,19 @@ R7. Ends of the search ranges
        drain diffusion is struck from the node to VSS, and a node with P+
        drain diffusion from its NWell net into the node.
    * - Status
-     - Covered for the toggle bench (benches/toggle.tcl). The critical-charge
-       search and the toggle run on inv_x1 are not built yet.
+     - Covered for the toggle bench (benches/toggle.tcl) and the
+       critical-charge bench (benches/seu.tcl). The toggle run on inv_x1 is
+       not built yet.
    * - Covered by
      - toggle-2.1 holds the search to 14 runs with the top of the range
        first, and toggle-2.2 to a cell inside the window at 20 Gbit/s and one
        outside at 10 Mbit/s, neither of which gives a rate. toggle-1.4 and
-       toggle-1.5 put a run with 7 crossings or none outside the window. The
-       critical-charge search is held under plan:bench:seu_isolo_x1 and the
-       inverter's toggle run under plan:bench:toggle_inv.
+       toggle-1.5 put a run with 7 crossings or none outside the window.
+       seu-2.1 holds the charge search to 14 runs with 1 pC first, and
+       seu-2.2 to a node that 1 pC does not upset, which is printed as such
+       and left out of the least value, and to one that 0.1 fC upsets. The
+       strike senses follow the extracted devices (seu-1.1). The inverter's
+       toggle run is held under plan:bench:toggle_inv.
 
 R8. Cross-check of the toggle rate
 ==================================
@@ -921,9 +927,9 @@ S12. lsdn_x1's inner node near the 10 fC row
    * - Status
      - Built. The first run in R4 gave 65.5 fC on the inner node with 10 fF.
    * - Covered by
-     - contend_lsdn_x1 for the thick NMOS against the keeper. The critical
-       charge is judged by the row qcrit_lsdn_x1, held under
-       mostrand:spec:qcrit_lsdn_x1 until seu_lsdn_x1 is built.
+     - contend_lsdn_x1 for the thick NMOS against the keeper, and the rows
+       qcrit_lsdn_x1 and qcrit_lsdn_x1_stretch on seu_lsdn_x1 for the
+       critical charge.
 
 S13. The keeper's ring in a VDDL island
 =======================================

@@ -161,6 +161,428 @@ on q and q_n lies in no closed ntap1 ring".
 Critical charge
 ===============
 
-The study of critical charge per node, which this document is to table
-beside the deck's spacings, is not done yet. signoff/pending holds it under
-plan:doc:hardening.
+The bench ``benches/seu.tcl`` finds the critical charge of every node of a
+cell that a strike can reach, in every static input state, on the netlist
+that ``signoff extract`` gives, at each corner that signoff runs it at. The
+nodes and their kinds come from the extracted devices. A node with an NMOS
+drain or source is struck by a current from the node to VSS, and a node
+with a PMOS drain or source by a current from that PMOS's well net, VDD or
+VDDL, into the node. A node with both is struck both ways. The inputs reach
+gates only and are not struck. The current is a double exponential with
+time constants of 50 ps and 200 ps, whose charge is its peak times 150 ps,
+and it starts 1 ns into the run. Y drives no load, so each figure is the
+least that the layout gives.
+
+A strike upsets a cell when Y crosses half of its supply, or, in a cell with
+a cross-coupled pair, when a node of the pair stands on the other side of
+half VDD 2 ns after the pulse than before it. The search is a bisection on
+a log scale over 14 runs between 0.1 fC and 1 pC, with 1 pC run first and
+0.1 fC second. A node that 1 pC does not upset is tabled as "none to 1 pC"
+and left out of the least value, and a search that ended at 0.1 fC would be
+printed as an upper bound and give no least value. The searches of one cell
+run in rounds, one run of each search at a time, in a pool of workers.
+
+.. list-table:: Least critical charge, ``signoff run signoff/mostrand.toml --only spec`` at a900fa7
+   :header-rows: 1
+
+   * - Cell
+     - Least node
+     - typ
+     - slow
+     - Row, binding and stretch
+   * - lsup_x1
+     - Y high, struck to VSS
+     - 76.7 fC
+     - 46.7 fC
+     - 10 fC and 30 fC, met
+   * - lsdn_x1
+     - Y low, struck from VDDL
+     - 69.3 fC
+     - 39.6 fC
+     - 10 fC and 30 fC, met
+   * - isolo_x1
+     - Y high with A high and ISO low, struck to VSS
+     - 75.8 fC
+     - 45.4 fC
+     - 10 fC and 30 fC, met
+
+In all three cells the least value lies at Y, held by the weaker device of
+the output stage. The 1.2 um thick PMOS of lsup_x1 and of isolo_x1 holds Y
+high, and the 0.6 um thin NMOS of lsdn_x1 holds Y low against a strike from
+VDDL. The nodes inside the cells are harder. lsup_x1's latch nodes are
+restored by the pair and held by the keeper, and q_n, the node that sets Y,
+takes 72 fC at the slow corner. lsdn_x1's inner node, which its keeper
+holds, takes 61 fC. A node that a strike can only pull further towards its
+own rail, or that switches no stage when struck, is not upset up to 1 pC.
+An output load raises the figures at Y. A first search on lsdn_x1 with
+10 fF on Y gave 47.9 fC at Y against 40.4 fC with 1 fF (design review, R4).
+
+The tables below give every search of that run. The state names each
+input's level, a0 for A low and a1 for A high. The spacing is the least
+distance from the node's diffusion to that of a node of opposite sense, from
+``make harden`` at the same commit, and "none" marks a node that is in no
+pair of opposite sense. The tables are written by ``benches/seu_table.py``
+from the run's logs and the deck's reports.
+
+.. list-table:: lsup_x1, critical charge in fC and spacing in um
+   :header-rows: 1
+
+   * - Node
+     - State
+     - Strike
+     - typ
+     - slow
+     - Spacing
+   * - Y
+     - a0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - 1.080
+   * - Y
+     - a0
+     - from its well
+     - 498.0
+     - 322.0
+     - 1.080
+   * - Y
+     - a1
+     - to VSS
+     - 76.7
+     - 46.7
+     - 1.080
+   * - Y
+     - a1
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - 1.080
+   * - a_n
+     - a0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - a_n
+     - a0
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - a_n
+     - a1
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - a_n
+     - a1
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - q
+     - a0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - 1.280
+   * - q
+     - a0
+     - from its well
+     - 218.7
+     - 124.9
+     - 1.280
+   * - q
+     - a1
+     - to VSS
+     - none to 1 pC
+     - 388.9
+     - 1.280
+   * - q
+     - a1
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - 1.280
+   * - q_n
+     - a0
+     - to VSS
+     - 103.9
+     - 72.0
+     - 1.080
+   * - q_n
+     - a0
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - 1.080
+   * - q_n
+     - a1
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - 1.080
+   * - q_n
+     - a1
+     - from its well
+     - 170.0
+     - 95.0
+     - 1.080
+
+
+.. list-table:: lsdn_x1, critical charge in fC and spacing in um
+   :header-rows: 1
+
+   * - Node
+     - State
+     - Strike
+     - typ
+     - slow
+     - Spacing
+   * - Y
+     - a0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - 1.800
+   * - Y
+     - a0
+     - from its well
+     - 69.3
+     - 39.6
+     - 1.800
+   * - Y
+     - a1
+     - to VSS
+     - 70.4
+     - 41.1
+     - 1.800
+   * - Y
+     - a1
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - 1.800
+   * - inner
+     - a0
+     - to VSS
+     - 98.7
+     - 61.2
+     - 1.800
+   * - inner
+     - a0
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - 1.800
+   * - inner
+     - a1
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - 1.800
+   * - inner
+     - a1
+     - from its well
+     - 235.5
+     - 150.6
+     - 1.800
+
+
+.. list-table:: isolo_x1, critical charge in fC and spacing in um
+   :header-rows: 1
+
+   * - Node
+     - State
+     - Strike
+     - typ
+     - slow
+     - Spacing
+   * - Y_a0
+     - iso0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - Y_a0
+     - iso0
+     - from its well
+     - 129.5
+     - 83.3
+     - none
+   * - Y_a0
+     - iso1
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - Y_a0
+     - iso1
+     - from its well
+     - 128.4
+     - 82.2
+     - none
+   * - Y_a1
+     - iso0
+     - to VSS
+     - 75.8
+     - 45.4
+     - none
+   * - Y_a1
+     - iso0
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - Y_a1
+     - iso1
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - Y_a1
+     - iso1
+     - from its well
+     - 129.5
+     - 83.3
+     - none
+   * - iso_n_a0
+     - iso0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - iso_n_a0
+     - iso0
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - iso_n_a0
+     - iso1
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - iso_n_a0
+     - iso1
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - iso_n_a1
+     - iso0
+     - to VSS
+     - 103.0
+     - 68.2
+     - none
+   * - iso_n_a1
+     - iso0
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - iso_n_a1
+     - iso1
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - iso_n_a1
+     - iso1
+     - from its well
+     - 153.0
+     - 106.0
+     - none
+   * - nand_a0
+     - iso0
+     - to VSS
+     - 98.7
+     - 63.6
+     - none
+   * - nand_a0
+     - iso0
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - nand_a0
+     - iso1
+     - to VSS
+     - 176.2
+     - 109.4
+     - none
+   * - nand_a0
+     - iso1
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - nand_a1
+     - iso0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - nand_a1
+     - iso0
+     - from its well
+     - 96.0
+     - 63.8
+     - none
+   * - nand_a1
+     - iso1
+     - to VSS
+     - 103.9
+     - 67.3
+     - none
+   * - nand_a1
+     - iso1
+     - from its well
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - stack_a0
+     - iso0
+     - to VSS
+     - 543.7
+     - 442.1
+     - none
+   * - stack_a0
+     - iso1
+     - to VSS
+     - 630.7
+     - 488.1
+     - none
+   * - stack_a1
+     - iso0
+     - to VSS
+     - none to 1 pC
+     - none to 1 pC
+     - none
+   * - stack_a1
+     - iso1
+     - to VSS
+     - 101.1
+     - 65.7
+     - none
+
+
+The bench's tests are in tests/seu.test. seu-1.1 to seu-1.3 hold the
+netlist reader to the kinds of a made-up cell, to a device that is no MOS of
+the kit, a short device line and a missing netlist, and to the pairs of the
+three extracted cells. seu-2.1 and seu-2.2 hold the search to 14 runs with
+the top first, to a known charge within its last step and to both bounds,
+and seu-2.3 the least value to unequal charges in either order. seu-3.1
+integrates the pulse of 10 fC in ngspice, and seu-3.2 strikes lsdn_x1's
+inner node with a deck of its own at 0.9 and 1.1 times the bench's figure,
+which must hold and upset. seu-4.1 and seu-4.2 run the whole bench and its
+failures, and seu-5.1 and seu-5.2 hold the table writer to its rows and to
+logs without figures or with a garbled one.
+
+The kit's sg13g2_LevelUp is not tabled beside lsup_x1. ``signoff extract
+signoff/mostrand.toml sg13g2_LevelUp`` ended with "the schematic of
+sg13g2_LevelUp has no .subckt sg13g2_LevelUp", because the cell belongs to
+the kit's IO library. The supply-order bench is not built either, and
+signoff/pending holds both.
