@@ -577,9 +577,19 @@ the top first, to a known charge within its last step and to both bounds,
 and seu-2.3 the least value to unequal charges in either order. seu-3.1
 integrates the pulse of 10 fC in ngspice, and seu-3.2 strikes lsdn_x1's
 inner node with a deck of its own at 0.9 and 1.1 times the bench's figure,
-which must hold and upset. seu-4.1 and seu-4.2 run the whole bench and its
-failures, and seu-5.1 and seu-5.2 hold the table writer to its rows and to
-logs without figures or with a garbled one.
+which must hold and upset. seu-3.3 and seu-3.4 compare the figure at
+lsdn_x1's Y, held low by its 0.6 um thin NMOS, with two hand estimates from
+the node's charge at half of VDDL (1.9 fC, from a copy of the netlist
+without that NMOS) and the NMOS's current there (108 uA). Adding the current
+times the 200 ps fall time gives 23.6 fC against the bench's 39.6 fC, a
+factor of 1.68, outside the factor of 1.5 that the test allows, and
+tests/misses lists seu-3.3. Y turns only when the pulse at its peak, 0.472
+of its peak parameter at 92 ps, outruns the NMOS, and that estimate gives
+36.4 fC, within seu-3.4's factor of 1.5. seu-4.1 and seu-4.2 run the whole
+bench and its failures, and seu-5.1 and seu-5.2 hold the table writer to its
+rows and to logs without figures or with a garbled one. seu-1.4, seu-1.5
+and seu-2.4 fail a subcircuit without devices and a garbled figure, and put
+a charge on each side of both ends of the search.
 
 The kit's sg13g2_LevelUp is not tabled beside lsup_x1. ``signoff extract
 signoff/mostrand.toml sg13g2_LevelUp`` ended with "the schematic of

@@ -25,6 +25,28 @@ proc seu_cases::header {} {
     return "* slow\n.lib [file join $models cornerMOSlv.lib] mos_ss\n.lib [file join $models cornerMOShv.lib] mos_ss\n.temp 125\n"
 }
 
+# the bench's results on the extracted lsdn_x1 at the slow corner, run once
+proc seu_cases::lsdn_slow {} {
+    variable output
+    variable lsdn_slow
+    if {![info exists lsdn_slow]} {
+        set lsdn_slow [seu::simulate lsdn_x1 \
+            {pins {A {direction input supply VDD} Y {direction output supply VDDL function A}}} \
+            [extracted lsdn_x1] [header] {name slow process ss temp 125 vdd 3.0 vddl 1.08} \
+            [file join $output bench_slow]]
+    }
+    return $lsdn_slow
+}
+
+proc seu_cases::charge_of {results name} {
+    foreach result $results {
+        if {[dict get $result name] eq $name} {
+            return [dict get $result search charge]
+        }
+    }
+    error "no search $name"
+}
+
 proc seu_cases::threshold {calls limit charge} {
     upvar #0 $calls called
     lappend called $charge
@@ -51,6 +73,17 @@ test seu-1.3 {the cross-coupled pairs of the extracted shifters are found, and t
     }
 } -result {{{q q_n}} {{Y inner}} {}}
 
+test seu-1.4 {a subcircuit without MOS devices fails} -body {
+    catch {seu::devices [file join $seu_cases::cases no_devices.spice] cell} message
+    regsub {^.*/} $message ""
+} -result {no_devices.spice: cell has no MOS device}
+
+test seu-1.5 {a garbled ngspice figure of a strike run fails} -body {
+    set log "run 1\ny_low = 0.0\ny_high = 1.O8\nngspice-45 done\n"
+    catch {bench::results [dict create strike [list 0 $log]] strike run {1} {y_low y_high}} message
+    set message
+} -result {run strike: measure y_high at run 1: '1.O8' is not a number}
+
 # the search
 
 test seu-2.1 {the search takes 14 runs, the top first and then the bottom, and brackets a known charge} -body {
@@ -67,6 +100,16 @@ test seu-2.2 {no upset up to the top and an upset at the bottom end the search a
     set always [seu::search {seu_cases::threshold ::seu_cases::calls 0.01}]
     list [dict get $never bound] [dict get $always bound] $::seu_cases::calls
 } -result {greatest least {1000.0 1000.0 0.1}}
+
+test seu-2.4 {a charge just inside each end of the range is measured, and one just past it ends at the bound} -body {
+    set results {}
+    foreach limit {999.0 1000.5 0.1001 0.1} {
+        set ::seu_cases::calls {}
+        set found [seu::search [list seu_cases::threshold ::seu_cases::calls $limit]]
+        lappend results [dict get $found bound]
+    }
+    set results
+} -result {{} greatest {} least}
 
 test seu-2.3 {the least measured charge is found in either order, and bounds are left out} -body {
     set low {name low search {bound {} charge 12.0 below 11.9}}
@@ -94,15 +137,8 @@ test seu-3.1 {the pulse of 10 fC carries 10 fC, integrated by ngspice} -body {
 # VDDL is an upset.
 test seu-3.2 {lsdn_x1 holds a strike on its inner node of 0.9 times the bench's critical charge and upsets at 1.1 times} -body {
     set netlist [seu_cases::extracted lsdn_x1]
-    set point {name slow process ss temp 125 vdd 3.0 vddl 1.08}
     set folder [file join $seu_cases::output second]
-    set results [seu::simulate lsdn_x1 {pins {A {direction input supply VDD} Y {direction output supply VDDL function A}}} \
-        $netlist [seu_cases::header] $point $folder]
-    foreach result $results {
-        if {[dict get $result name] eq "inner_a0_n"} {
-            set charge [dict get $result search charge]
-        }
-    }
+    set charge [seu_cases::charge_of [seu_cases::lsdn_slow] inner_a0_n]
     set jobs {}
     foreach factor {0.9 1.1} {
         set current [expr {$factor * $charge * 1e-15 / 150e-12}]
@@ -120,6 +156,71 @@ test seu-3.2 {lsdn_x1 holds a strike on its inner node of 0.9 times the bench's 
         expr {[dict get $values after] > 0.54 && [dict get $values peak] < 0.54}
     }
 } -result {1 0}
+
+# The charge of lsdn_x1's Y at half of VDDL with A low, and the current that
+# its thin NMOS sinks there. The capacitance is charged in a copy of the
+# netlist without that NMOS, and the current is an operating point of the
+# whole cell with Y held at half of VDDL.
+proc seu_cases::hand_y {} {
+    variable output
+    variable hand_y
+    if {[info exists hand_y]} {
+        return $hand_y
+    }
+    set netlist [extracted lsdn_x1]
+    set folder [file join $output hand]
+    set lines {}
+    foreach line [split [char::read_file $netlist] \n] {
+        if {[regexp {^X\S+ (Y \S+ VSS|VSS \S+ Y) VSS sg13_lv_nmos } $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    set without [file join $folder without_nmos.spice]
+    char::write_file $without [join $lines \n]\n
+    set jobs {}
+    foreach {name path} [list charge $without current $netlist] {
+        set deck [list "lsdn_x1 Y at half of VDDL, $name" {*}[bench::header [header] ss 125]]
+        lappend deck ".include $path" "vdd vdd 0 3.0" "vddl vddl 0 1.08" "vss vss 0 0" "va a 0 0"
+        lappend deck "xcell a y vdd vddl vss lsdn_x1"
+        if {$name eq "charge"} {
+            lappend deck "vforce y 0 pwl(0 0 1n 0 2n 0.54)" .control "set num_threads=1" "tran 1p 2n" \
+                "meas tran taken integ i(vforce) from=1n to=2n" "echo run 1" "print taken" quit .endc .end
+        } else {
+            lappend deck "vforce y 0 0.54" .control "set num_threads=1" op "echo run 1" \
+                "let taken = i(vforce)" "print taken" quit .endc .end
+        }
+        lappend jobs $name [join $deck \n]\n
+    }
+    set logs [bench::run $folder $jobs]
+    set hand_y [dict create \
+        charge [expr {abs([dict get [lindex [bench::results $logs charge run {1} taken] 0] taken]) * 1e15}] \
+        current [expr {abs([dict get [lindex [bench::results $logs current run {1} taken] 0] taken])}]]
+    return $hand_y
+}
+
+test seu-3.3 {lsdn_x1's critical charge at Y lies within a factor of 1.5 of C times half the swing plus the restoring current times 200 ps} -body {
+    set hand [seu_cases::hand_y]
+    dict with hand {}
+    set estimate [expr {$charge + $current * 200e-12 * 1e15}]
+    set measured [seu_cases::charge_of [seu_cases::lsdn_slow] Y_a0_p]
+    set ratio [expr {$measured / $estimate}]
+    list [expr {$ratio >= 1 / 1.5 && $ratio <= 1.5}] \
+        [format "%.1f fC against %.1f fC (%.1f fC of capacitance, %.1f uA)" $measured $estimate $charge [expr {$current * 1e6}]]
+} -match glob -result {1 *}
+
+# The pulse reaches 0.472 of its peak parameter at 92 ps, and Y turns only
+# when the pulse there outruns the NMOS, so the charge is estimated as
+# that of Y's capacitance plus 150 ps times the restoring current over
+# 0.472.
+test seu-3.4 {lsdn_x1's critical charge at Y lies within a factor of 1.5 of the pulse whose peak equals the restoring current} -body {
+    set hand [seu_cases::hand_y]
+    dict with hand {}
+    set estimate [expr {$charge + $current / 0.472 * 150e-12 * 1e15}]
+    set measured [seu_cases::charge_of [seu_cases::lsdn_slow] Y_a0_p]
+    set ratio [expr {$measured / $estimate}]
+    list [expr {$ratio >= 1 / 1.5 && $ratio <= 1.5}] [format "%.1f fC against %.1f fC" $measured $estimate]
+} -match glob -result {1 *}
 
 # the whole bench
 
