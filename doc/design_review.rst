@@ -803,7 +803,9 @@ S7. Up-shifter current with VDDL off for long
        leakage path and fails outside 0.8 to 1.25 times that sum, so a
        factor of 2 lies well outside it. bench-6.1 runs the whole bench on
        the extracted lsup_x1 in ``make test``. The supply-order bench, which also takes this current
-       from a DC operating point, is held under plan:bench:supply_order.
+       from a DC operating point in each latch state, runs on lsup_x1 and
+       lsdn_x1 (doc/hardening.rst), and order-3.1 holds it to the hold
+       bench's figure at one point.
 
 S8. Wells closer than NW.b1 that do not touch
 =============================================

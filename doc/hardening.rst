@@ -591,8 +591,70 @@ rows and to logs without figures or with a garbled one. seu-1.4, seu-1.5
 and seu-2.4 fail a subcircuit without devices and a garbled figure, and put
 a charge on each side of both ends of the search.
 
+Supply order
+============
+
+The bench ``benches/supply_order.tcl`` shows what a shifter does while one
+supply is off or comes up after the other. With each supply off and the
+other up, it finds a DC operating point in every state of the inputs on
+the live supply and, by ``.nodeset``, in each state of the cell's pairs,
+because a node that nothing holds drifts over milliseconds, far beyond any
+transient. Inputs on the supply that is off stand at 0 V. It also ramps
+the two supplies up in each order, each over 1 us, with every input at 0 V.
+The supply that comes up first stands for 1 us before the other ramps, and
+its current at the end of that wait is taken, so that it holds no charging
+current.
+
+``idd_na`` is the worst VDD current with VDDL off, over the operating points
+and the ramp that brings VDD up first, and ``iddl_na`` the worst VDDL current
+with VDD off. ``out_ok`` is 1 when Y stands within 10 % of its supply from
+the rail that is defined in every case: low while Y's own supply is off, the
+cell's function where every input's supply is up, and nothing where a
+shifter's input supply is off, because lsup_x1 then keeps its state. The
+spec rows supply_order_lsup_x1 and supply_order_lsdn_x1 hold ``out_ok`` at 1.
+
+.. list-table:: Supply order, ``signoff run signoff/mostrand.toml --only spec`` at e7b8b4e
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - ``idd_na``, VDDL off
+     - ``iddl_na``, VDD off
+     - ``out_ok``
+   * - lsup_x1
+     - typ
+     - 0.048 nA
+     - 0.034 nA
+     - 1
+   * - lsup_x1
+     - slow
+     - 0.177 nA
+     - 0.312 nA
+     - 1
+   * - lsdn_x1
+     - typ
+     - 0.0001 nA
+     - 0.084 nA
+     - 1
+   * - lsdn_x1
+     - slow
+     - 0.0001 nA
+     - 0.412 nA
+     - 1
+
+lsup_x1's worst VDD current comes from the ramp with VDD first, 1 us after
+VDD stands, and its worst VDDL current from its thin input inverter with A
+high and VDD off. lsdn_x1 draws almost nothing from VDD, whose only part in
+the cell is the band, and its VDDL current with VDD off is the leakage of
+its thin devices. No case draws a crowbar current. The VDD current of
+lsup_x1 with VDDL off at ss, 125 C and 3.0 V equals that of the hold bench
+at the same point within 1 % (order-3.1). tests/supply_order.test also holds
+the bench to its cases, to the worse current of each supply in either order,
+to Y at 9.9 % and 10.1 % of its supply from its rail, to results without a
+case of VDD up, and to a whole run and a missing netlist.
+
 The kit's sg13g2_LevelUp is not tabled beside lsup_x1. ``signoff extract
 signoff/mostrand.toml sg13g2_LevelUp`` ended with "the schematic of
 sg13g2_LevelUp has no .subckt sg13g2_LevelUp", because the cell belongs to
-the kit's IO library. The supply-order bench is not built either, and
-signoff/pending holds both.
+the kit's IO library, and signoff/pending holds that under
+plan:doc:hardening.
