@@ -11,6 +11,13 @@ namespace eval seu_cases {
 
 source [file join $seu_cases::root benches seu.tcl]
 
+proc seu_cases::python {} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set; it must name the Python that the project's scripts run on"
+    }
+    return $::env(PYTHON_EXE)
+}
+
 proc seu_cases::extracted {cell} {
     variable root
     set path [file join $root build extracted $cell.spice]
@@ -258,7 +265,7 @@ test seu-4.2 {a missing netlist and a cell that char/cells.tcl does not describe
 test seu-5.1 {the table writer gives a row for each search with both corners and the node's spacing} -body {
     set spec [file join $seu_cases::cases spec]
     set harden [file join $seu_cases::cases harden]
-    lassign [common::run [file join $seu_cases::output table] python3 benches/seu_table.py cell $spec $harden] status errors
+    lassign [common::run [file join $seu_cases::output table] [seu_cases::python] benches/seu_table.py cell $spec $harden] status errors
     set text [common::read_file [file join $seu_cases::output table stdout.txt]]
     list $status [regexp -all {\n   \* - } $text] [regexp {\* - Y\n     - a1\n     - to VSS\n     - 70.4\n     - 41.1\n     - 1.200} $text]
 } -result {0 4 1}
@@ -267,7 +274,7 @@ test seu-5.2 {a log without figures and a log with a garbled figure fail the tab
     set spec [file join $seu_cases::cases spec]
     set harden [file join $seu_cases::cases harden]
     lmap cell {empty garbled} {
-        lassign [common::run [file join $seu_cases::output table_$cell] python3 benches/seu_table.py $cell $spec $harden] status errors
+        lassign [common::run [file join $seu_cases::output table_$cell] [seu_cases::python] benches/seu_table.py $cell $spec $harden] status errors
         list $status [regexp {no figure|is not a number} $errors]
     }
 } -result {{1 1} {1 1}}
