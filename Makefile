@@ -7,7 +7,7 @@ DRIVERS := sg13g2_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 TEMPLATE := cells/template.tcl cells/devices.tcl cells/build.tcl cells/draw.sh cells/oxide.py
 
-.PHONY: all mag lef extract lib verilog harden template block block-gds block-picture signoff test floorplans update kit clean
+.PHONY: all mag lef extract lib verilog harden template block block-gds block-picture signoff test floorplans update kit kit-netlists clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -97,6 +97,14 @@ $(BLOCK)/routed.png: $(BLOCK)/routed.gds block/picture.py
 
 signoff: mag lef extract lib verilog harden template block block-gds
 	signoff run $(CONFIG)
+
+# The kit's LevelUp, which the critical-charge bench runs beside lsup_x1,
+# extracted through signoff/kit.toml and given the library's port names.
+kit-netlists: build/kit/sg13g2_LevelUp.spice
+
+build/kit/sg13g2_LevelUp.spice: signoff/kit.toml benches/kit_netlist.tcl | kit
+	signoff extract signoff/kit.toml sg13g2_LevelUp
+	tclsh benches/kit_netlist.tcl build/extracted/sg13g2_LevelUp.spice $@ i=A o=Y iovdd=VDD vdd=VDDL vss=VSS
 
 update: lef verilog
 	cp build/lef/mostrand.lef build/lef/site.lef lef/

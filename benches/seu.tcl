@@ -397,17 +397,21 @@ proc seu::report {results} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     bench::main {
-        if {[llength $argv] != 1} {
-            error "usage: tclsh benches/seu.tcl CELL"
+        # A kit cell is described as the library cell whose pins it has.
+        if {[llength $argv] ni {1 2}} {
+            error "usage: tclsh benches/seu.tcl CELL ?DESCRIBED_AS?"
         }
-        set cell [lindex $argv 0]
+        lassign $argv cell described
+        if {$described eq ""} {
+            set described $cell
+        }
         set cells [char::load_cells]
-        if {![dict exists $cells $cell]} {
-            error "char/cells.tcl does not describe $cell"
+        if {![dict exists $cells $described]} {
+            error "char/cells.tcl does not describe $described"
         }
         set inputs [bench::inputs]
         set point [bench::corner_point]
-        seu::report [seu::simulate $cell [dict get $cells $cell] [dict get $inputs netlist] \
+        seu::report [seu::simulate $cell [dict get $cells $described] [dict get $inputs netlist] \
             [dict get $inputs header] $point [dict get $inputs folder]]
     }
 }

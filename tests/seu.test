@@ -260,6 +260,20 @@ test seu-4.2 {a missing netlist and a cell that char/cells.tcl does not describe
         [string match "*does not describe nokit_cell*" $second_errors]
 } -result {1 1 1 1}
 
+# the kit's cells under the library's port names
+
+source [file join $seu_cases::root benches kit_netlist.tcl]
+
+test seu-6.1 {the kit's ports are renamed on the .subckt line and on every device, and nothing else is} -body {
+    set text ".subckt kit i o vdd iovdd vss\nX0 o i vss vss sg13_hv_nmos w=1u\nX1 o i iovdd iovdd sg13_hv_pmos w=1u\nCw0 i vddx 1e-15\n.ends kit"
+    kit_netlist::rename $text kit {i A o Y vdd VDDL iovdd VDD vss VSS}
+} -result ".subckt kit A Y VDDL VDD VSS\nX0 Y A VSS VSS sg13_hv_nmos w=1u\nX1 Y A VDD VDD sg13_hv_pmos w=1u\nCw0 A vddx 1e-15\n.ends kit"
+
+test seu-6.2 {a port that the map does not name and a netlist without the cell fail} -body {
+    list [catch {kit_netlist::rename ".subckt kit i o vss\n.ends kit" kit {i A o Y}} message] $message \
+        [catch {kit_netlist::rename ".subckt other i\n.ends other" kit {i A}} message] $message
+} -result {1 {kit has the port vss, which the map does not name} 1 {no .subckt kit}}
+
 # the tables of doc/hardening.rst
 
 test seu-5.1 {the table writer gives a row for each search with both corners and the node's spacing} -body {
