@@ -653,8 +653,73 @@ the bench to its cases, to the worse current of each supply in either order,
 to Y at 9.9 % and 10.1 % of its supply from its rail, to results without a
 case of VDD up, and to a whole run and a missing netlist.
 
-The kit's sg13g2_LevelUp is not tabled beside lsup_x1. ``signoff extract
-signoff/mostrand.toml sg13g2_LevelUp`` ended with "the schematic of
-sg13g2_LevelUp has no .subckt sg13g2_LevelUp", because the cell belongs to
-the kit's IO library, and signoff/pending holds that under
-plan:doc:hardening.
+Beside the kit's LevelUp
+------------------------
+
+The kit's sg13g2_LevelUp belongs to its IO library, whose schematic and
+layout signoff does not find by the cell's name. ``make kit-netlists``
+therefore extracts it through ``signoff/kit.toml``, which names both, and
+``benches/kit_netlist.tcl`` renames its ports i, o, iovdd, vdd and vss to A,
+Y, VDD, VDDL and VSS. The critical-charge bench then ran on it by hand at
+commit e8daa27, as ``tclsh benches/seu.tcl sg13g2_LevelUp lsup_x1`` with
+signoff's typical and slow headers, which describes it as lsup_x1 is
+described. Its inner nodes keep the names that Magic's extraction gave them.
+
+.. list-table:: Critical charge in fC, lsup_x1 against sg13g2_LevelUp
+   :header-rows: 1
+
+   * - Cell
+     - Node
+     - State
+     - Strike
+     - typ
+     - slow
+   * - sg13g2_LevelUp
+     - net4
+     - a0
+     - to VSS
+     - 53.6
+     - 38.1
+   * - sg13g2_LevelUp
+     - net4
+     - a1
+     - from its well
+     - 70.4
+     - 42.4
+   * - sg13g2_LevelUp
+     - Y
+     - a1
+     - to VSS
+     - 233.4
+     - 142.3
+   * - sg13g2_LevelUp
+     - Y
+     - a0
+     - from its well
+     - 330.8
+     - 215.8
+   * - sg13g2_LevelUp
+     - net3
+     - a1
+     - to VSS
+     - 924.3
+     - 405.9
+   * - lsup_x1
+     - Y
+     - a1
+     - to VSS
+     - 76.7
+     - 46.7
+   * - lsup_x1
+     - q_n
+     - a0
+     - to VSS
+     - 103.9
+     - 72.0
+
+Every other search on the kit's cell ended without an upset up to 1 pC.
+The kit's least value, 38.1 fC at the slow corner, lies at net4, a node of
+its latch that no keeper holds. lsup_x1's least value, 46.7 fC, lies at Y,
+which its 1.2 um output PMOS holds high, while its latch nodes, held by the
+keeper pair, take 72 fC and more. The kit's cell has the stronger output
+stage and the weaker latch.

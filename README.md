@@ -122,6 +122,7 @@ make test
 | `make block` | places and routes the central block with block/flow.tcl in OpenROAD and writes build/block/placed.odb, routed.odb, routed.def and routed.v; doc/block.rst describes it |
 | `make block-gds` | merges the block's GDS from routed.def and the cells' GDS in build/gds/ with KLayout |
 | `make block-picture` | draws build/block/routed.png from the block's GDS |
+| `make kit-netlists` | extracts the kit's sg13g2_LevelUp through signoff/kit.toml and writes it with the library's port names to build/kit/, for the critical-charge bench beside lsup_x1 |
 | `make update` | copies the rebuilt LEF, Liberty and Verilog models into lef/, lib/ and cells/ for committing |
 | `make clean` | removes build/ |
 
