@@ -10,14 +10,14 @@ script prints each stage's wall time at its end.
 Measured stages
 ---------------
 
-The latest two-core run was made at commit fb020b9 on an eight-core machine,
+The latest two-core run was made at commit 8695384 on an eight-core machine,
 restricted to cores 0 and 1 with ``taskset -c 0,1`` so that ``nproc`` gave 2
-and every stage ran with two jobs. The run at bd31bbf, made the same way
-before the central block, is kept beside it for comparison. Neither run was
-repeated, and the spread between runs on this machine is not known. An
-earlier run at 4f28f34 took about twice as long as a run at 3da376f for the
-same work, so a difference of that size between two single runs says
-little.
+and every stage ran with two jobs. The run at fb020b9, made the same way
+before the critical-charge and supply-order benches, is kept beside it for
+comparison. Neither run was repeated, and the spread between runs on this
+machine is not known. An earlier run at 4f28f34 took about twice as long as
+a run at 3da376f for the same work, so a difference of that size between two
+single runs says little.
 
 .. list-table::
    :header-rows: 1
@@ -25,21 +25,22 @@ little.
 
    * - Stage
      - Budget on 2 cores
+     - 2 cores at 8695384
      - 2 cores at fb020b9
-     - 2 cores at bd31bbf
-     - What ran at fb020b9
+     - What ran at 8695384
    * - Installs and ``make test``
      - 5 min
+     - 148 s
      - 156 s
-     - 120 s
-     - apt installs (4 s), the extraction, LEF and routed block that the
-       tests read, and 373 tcltest cases in fifteen files, run as many files
-       at a time as there are cores. The cases include whole runs of the
-       hold, cold, toggle and contention benches on the extracted cells, the
-       toggle bench's sweep of 16 rates and its bisection at the slow
-       corner, the hardening deck and the template check on their cases and
-       the six cells, the gate-level test of the routed block, and nine
-       OpenROAD runs for the supply check
+     - apt installs (3 s), the extraction, LEF and routed block that the
+       tests read, and 399 tcltest cases in seventeen files, run as many
+       files at a time as there are cores. The cases include whole runs of
+       the hold, cold, toggle, contention, critical-charge and supply-order
+       benches on the extracted cells, the toggle bench's sweep of 16 rates,
+       the critical-charge search on lsdn_x1 at the slow corner, the
+       hardening deck and the template check on their cases and the six
+       cells, the gate-level test of the routed block, and nine OpenROAD
+       runs for the supply check
    * - Cells, LEF, extraction
      - 3 min
      - 4 s
@@ -48,34 +49,35 @@ little.
        isolo_x1, and the extraction of the kit's sg13g2_buf_1
    * - Hardening deck and template check
      - within the 3 min above
-     - 2 s
      - 3 s
+     - 2 s
      - ``make harden`` and ``make template`` on the six cells
    * - Characterisation, two corners
      - 10 min
+     - 104 s
      - 118 s
-     - 100 s
      - ``make lib verilog`` for the six cells
    * - Block place and route, GDS
      - 5 min
+     - 1 s, and 1.6 s alone
      - 0 s, and 1.6 s alone
-     - not run
-     - ``make block block-gds``, which ``make test`` had already built. The
-       block alone, from an empty ``build/block`` under the same ``taskset``
-       at a16f9d4, took 1.6 s. The early check, which signoff refuses for a
-       library, took 1 s
+     - ``make block block-gds``, most of which ``make test`` had already
+       built. The block alone, from an empty ``build/block`` under the same
+       ``taskset`` at a16f9d4, took 1.6 s. The early check, which signoff
+       refuses for a library, took under 1 s
    * - ``signoff run`` with benches and faults
      - 30 min
+     - 288 s
      - 97 s
-     - 95 s
      - drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs,
-       lock, rebuilt and spec on six cells and the central block, with the
-       benches hold_lsup_x1, cold_lsup_x1, toggle_lsup_x1,
-       toggle_cold_lsup_x1 and contend_lsdn_x1 and five faults
+       lock, rebuilt and spec on six cells and the central block, with ten
+       benches and five faults. The spec check took 252 s of it, most of
+       that in the critical-charge benches of lsup_x1, lsdn_x1 and isolo_x1
+       at both corners
    * - CI in all
      - 53 min planned, 60 min limit
+     - 548 s
      - 378 s
-     - 322 s
      -
 
 The toggle bench is the largest of the benches so far. At each corner it
@@ -85,8 +87,12 @@ the signoff stage at bcf70d9. signoff runs each ``no_corners`` bench once at
 each of its two corners, with the same figures, so hold_lsup_x1,
 cold_lsup_x1 and toggle_cold_lsup_x1 each run twice. The fault
 lsup_feedback_cut took 3 s, because it redraws one cell and runs lvs on it,
-and the five faults together took 28 s at fb020b9, block_vddl_straps among
-them, which places, routes and merges the block again in a copy.
+and the five faults together took 35 s at 8695384, block_vddl_straps among
+them, which places, routes and merges the block again in a copy. The
+critical-charge bench makes 14 runs for every node, input state and strike
+sense of a cell at each corner, in rounds of one run of each search. On
+eight cores it took about 20 s a cell and corner for lsup_x1 and isolo_x1
+and 12 s for lsdn_x1.
 
 The figures cover only what exists today. The block, most benches and most
 faults are still to come, so the measured total says nothing yet about the

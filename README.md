@@ -2,7 +2,7 @@
 
 mostrand is a library of thick-oxide row cells for the IHP SG13G2 kit, for the boundary between the 1.2 V core and the 3.3 V periphery of a monolithic pixel read-out chip. Its cells are to carry every signal that crosses that boundary, shift its level and isolate an unpowered side. Today the library holds a tap, a fill cell, an inverter, one up-shifter, lsup_x1, which keeps its output while the 1.2 V supply is off, one down-shifter, lsdn_x1, and the isolation cell isolo_x1, which clamps its output low while ISO is high.
 
-Status: in the clean-clone CI run at fb020b9, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, and the project's hardening deck and template check. The central block of those cells (doc/block.rst) passes routed and its gate-level test. lsup_x1 meets its hold, cold contention and toggle rows, lsdn_x1 its contention row, and the five planted faults (feedback, ring, A and ISO, VDDL on Metal1, the block's VDDL straps) are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the full demonstrator, the power-aware models and the isolation and supply-order benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
+Status: in the clean-clone CI run at 8695384, tap, fill, inv_x1, lsup_x1, lsdn_x1 and isolo_x1 pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in `signoff run signoff/mostrand.toml`, and the project's hardening deck and template check. The central block of those cells (doc/block.rst) passes routed and its gate-level test. lsup_x1 meets its hold, cold contention, toggle and supply-order rows, lsdn_x1 its contention and supply-order rows, the three cells their critical-charge rows (doc/hardening.rst), and the five planted faults (feedback, ring, A and ISO, VDDL on Metal1, the block's VDDL straps) are caught. That run ends in `SIGNOFF OPEN` and not `SIGNOFF PASS`, so nothing is signed off yet. lsup_x1 misses its 1 nA stretch row for the hold current. The other six cells, the full demonstrator, the power-aware models and the isolation benches are not built, and signoff/pending lists each of them with its reason. The toggle bench runs on lsup_x1 only, and its run on lsup_x4 waits for that cell.
 
 Each cell is drawn by a Tcl procedure in Magic 8.3 that calls the kit's device generators. The cells share the site `mostrand_hv`, 0.48 um wide and 6.72 um high. VDD (3.3 V) and VSS are Metal1 rails on the top and bottom edges, and VDDL (1.2 V) is a Metal2 rail that runs through every cell.
 
