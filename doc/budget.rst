@@ -90,9 +90,9 @@ lsup_feedback_cut took 3 s, because it redraws one cell and runs lvs on it,
 and the five faults together took 35 s at 8695384, block_vddl_straps among
 them, which places, routes and merges the block again in a copy. The
 critical-charge bench makes 14 runs for every node, input state and strike
-sense of a cell at each corner, in rounds of one run of each search. On
-eight cores it took about 20 s a cell and corner for lsup_x1 and isolo_x1
-and 12 s for lsdn_x1.
+sense of a cell at each corner, in rounds of one run of each search. Run by
+hand at the slow corner on eight cores, it took 19 s for lsup_x1 and 22 s for
+isolo_x1, the two running side by side, and 12 s for lsdn_x1 alone.
 
 The figures cover only what exists today. The block, most benches and most
 faults are still to come, so the measured total says nothing yet about the
