@@ -182,15 +182,11 @@ proc seu::pulse {node sense well charge_fc} {
     return "istrike [string tolower $well] $net $shape"
 }
 
-# One strike in one input state. levels maps each input to its level in
-# volts, and the deck prints Y's extremes and each pair node's level after
-# the settling time.
-proc seu::deck {cell netlist header point levels node sense well charge_fc pair_nodes} {
-    variable strike
-    variable settle
-    variable step
+# The title, models, supplies, inputs at their levels and the cell, the
+# lines that every deck of the bench begins with.
+proc seu::circuit {title cell netlist header point levels} {
     dict with point {}
-    set lines [list "$cell struck on $node ($sense) with $charge_fc fC, $process, $temp C"]
+    set lines [list "$title, $process, $temp C"]
     lappend lines {*}[bench::header $header $process $temp]
     lappend lines ".include $netlist"
     lappend lines "vsupply_vdd vdd 0 $vdd" "vsupply_vddl vddl 0 $vddl" "vsupply_vss vss 0 0"
@@ -200,6 +196,17 @@ proc seu::deck {cell netlist header point levels node sense well charge_fc pair_
         dict set nets $pin [string tolower $pin]
     }
     lappend lines [instance $cell $netlist $nets]
+    return $lines
+}
+
+# One strike in one input state. levels maps each input to its level in
+# volts, and the deck prints Y's extremes and each pair node's level after
+# the settling time.
+proc seu::deck {cell netlist header point levels node sense well charge_fc pair_nodes} {
+    variable strike
+    variable settle
+    variable step
+    set lines [circuit "$cell struck on $node ($sense) with $charge_fc fC" $cell $netlist $header $point $levels]
     lappend lines [pulse $node $sense $well $charge_fc]
     lappend lines ".option method=gear reltol=1e-4"
     set end [expr {$strike + $settle}]
@@ -254,17 +261,7 @@ proc seu::instance {cell netlist nets} {
 # The DC levels of Y and of the pair nodes in one input state, before any
 # strike.
 proc seu::operating_deck {cell netlist header point levels pair_nodes} {
-    dict with point {}
-    set lines [list "$cell operating point, $process, $temp C"]
-    lappend lines {*}[bench::header $header $process $temp]
-    lappend lines ".include $netlist"
-    lappend lines "vsupply_vdd vdd 0 $vdd" "vsupply_vddl vddl 0 $vddl" "vsupply_vss vss 0 0"
-    set nets [dict create Y y VDD vdd VDDL vddl VSS vss]
-    dict for {pin level} $levels {
-        lappend lines "vpin_[string tolower $pin] [string tolower $pin] 0 $level"
-        dict set nets $pin [string tolower $pin]
-    }
-    lappend lines [instance $cell $netlist $nets]
+    set lines [circuit "$cell operating point" $cell $netlist $header $point $levels]
     lappend lines .control "set num_threads=1" op "echo run 1" "let y_level = v(y)"
     set names {y_level}
     foreach pair_node $pair_nodes {
