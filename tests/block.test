@@ -34,8 +34,9 @@ proc block_cases::routed {{path ""}} {
 # Compiles the netlist with the cells' models and the testbench, runs it,
 # and returns the testbench's log. A compile or a run that fails raises an
 # error. Icarus ignores specify blocks without -gspecify, so the option is
-# given for the testbench to run with the cells' delays.
-proc block_cases::simulate {name netlist} {
+# given for the testbench to run with the cells' delays. Each extra root is
+# a module of tests/cases/block compiled beside the testbench.
+proc block_cases::simulate {name netlist {roots {}}} {
     variable root
     variable cases
     variable output
@@ -47,8 +48,12 @@ proc block_cases::simulate {name netlist} {
     set program [file join $folder central_test.vvp]
 
     # compile
+    set extra {}
+    foreach module $roots {
+        lappend extra -s $module [file join $cases $module.v]
+    }
     lassign [common::run [file join $folder compile] iverilog -g2012 -gspecify -s central_test \
-        -o $program {*}$models $netlist [file join $cases central_test.v]] status errors
+        -o $program {*}$models $netlist [file join $cases central_test.v] {*}$extra] status errors
     if {$status != 0} {
         error "iverilog failed on $netlist with status $status: $errors"
     }
@@ -184,7 +189,7 @@ test block-1.2 {block/central.v with isolo_x1's A and ISO swapped fails TXOFF wh
 
 test block-1.3 {a missing netlist fails with its message, and a run that stops before its closing line fails} -body {
     set missing [list [catch {block_cases::routed build/block/no_such.v} message] $message]
-    set log [block_cases::simulate stops_early [file join $block_cases::cases stops_early.v]]
+    set log [block_cases::simulate stops_early [file join $block_cases::root block central.v] stop_early]
     list $missing [block_cases::judge $log] \
         [common::fails {block_cases::simulate missing [file join $block_cases::output no_such.v]}]
 } -result {{1 {no routed netlist build/block/no_such.v; run make block}} {no closing line} 1}
