@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from cell_layout import Undecided, read_layout
+from cell_layout import Undecided, layer_indices, read_layout
 
 USAGE = "usage: harden.py CELL GDS SCHEMATIC REPORT"
 
@@ -68,20 +68,6 @@ def needed_layers(models):
 
 
 # layout
-
-def layer_indices(layout, needed):
-    indices = {}
-    for name, (number, datatype) in LAYERS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            if name in needed:
-                raise Undecided(f"the GDS has no {name} ({number}/{datatype}), which the cell's schematic needs")
-
-            # an empty layer, so that the derivations below still run
-            index = layout.layer(number, datatype)
-        indices[name] = index
-    return indices
-
 
 def derive(layer):
     """Gates, sources and drains, and taps, from regions of the drawn
@@ -258,7 +244,7 @@ def inside_a_ring(region, holes):
 def judge(cell, gds, schematic):
     models = schematic_models(schematic, cell)
     layout, top = read_layout(gds, cell)
-    indices = layer_indices(layout, needed_layers(models))
+    indices = layer_indices(layout, LAYERS, needed_layers(models), "the cell's schematic needs")
     l2n, circuit, derived = extract(layout, top, indices)
     dbu = layout.dbu
 

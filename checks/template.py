@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from cell_layout import Undecided, read_layout
+from cell_layout import Undecided, layer_indices, read_layout
 
 USAGE = "usage: template.py CELL GDS MACRO_LEF SITE_LEF"
 
@@ -243,17 +243,9 @@ def read_gds(path, cell):
     layout, top = read_layout(path, cell)
     if abs(layout.dbu - DBU) > 1e-12:
         raise Undecided(f"{path} has a database unit of {layout.dbu} um, not {DBU}")
-    regions = {}
-    indices = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            if name in NEEDED:
-                raise Undecided(f"the GDS has no {name} ({layer}/{datatype}), which every row cell has")
-            index = layout.layer(layer, datatype)
-        indices[name] = index
-        if "text" not in name:
-            regions[name] = db.Region(top.begin_shapes_rec(index)).merged()
+    indices = layer_indices(layout, LAYERS, NEEDED, "every row cell has")
+    regions = {name: db.Region(top.begin_shapes_rec(index)).merged()
+               for name, index in indices.items() if "text" not in name}
     return layout, top, indices, regions
 
 
