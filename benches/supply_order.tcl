@@ -124,23 +124,24 @@ proc supply_order::settled {y_level rail supply} {
 # current in A, y_level, supply (Y's supply level) and rail, the rail that
 # Y must stand at, or empty where its level is not defined.
 proc supply_order::summary {results} {
-    set summary [dict create idd_na "" iddl_na "" out_ok 1]
-    foreach result $results {
-        set key [expr {[dict get $result up] eq "vdd" ? "idd_na" : "iddl_na"}]
-        set current [expr {[dict get $result current] * 1e9}]
-        if {[dict get $summary $key] eq "" || $current > [dict get $summary $key]} {
-            dict set summary $key $current
-            dict set summary ${key}_case [dict get $result name]
+    set summary [dict create out_ok 1]
+    foreach {key up} {idd_na vdd iddl_na vddl} {
+        set cases [lmap result $results {
+            if {[dict get $result up] ne $up} continue
+            set result
+        }]
+        if {[llength $cases] == 0} {
+            error "no case with [string toupper $up] up"
         }
+        set worst [bench::greatest $cases current]
+        dict set summary $key [expr {[dict get $worst current] * 1e9}]
+        dict set summary ${key}_case [dict get $worst name]
+    }
+    foreach result $results {
         if {[dict get $result rail] ne "" && ![settled [dict get $result y_level] [dict get $result rail] \
                 [dict get $result supply]]} {
             dict set summary out_ok 0
             dict lappend summary unsettled [dict get $result name]
-        }
-    }
-    foreach key {idd_na iddl_na} {
-        if {[dict get $summary $key] eq ""} {
-            error "no case with [expr {$key eq "idd_na" ? "VDD" : "VDDL"}] up"
         }
     }
     return $summary
