@@ -158,6 +158,32 @@ proc bench::all {entries key what} {
     return 1
 }
 
+# Bisection on a log scale between least and greatest for the given steps
+# in all, greatest first and then least. above is a command that takes a
+# value and returns 1 when the value lies at or above the boundary sought.
+# The result names the bound at which the search ended (least when least
+# already lies above, greatest when greatest does not), or holds the last
+# bracket, below and above, with the number of runs.
+proc bench::bisect {above least greatest steps} {
+    if {![{*}$above $greatest]} {
+        return [dict create bound greatest runs 1]
+    }
+    if {[{*}$above $least]} {
+        return [dict create bound least runs 2]
+    }
+    set below $least
+    set upper $greatest
+    for {set run 3} {$run <= $steps} {incr run} {
+        set value [expr {sqrt($below * $upper)}]
+        if {[{*}$above $value]} {
+            set upper $value
+        } else {
+            set below $value
+        }
+    }
+    return [dict create bound "" below $below above $upper runs $steps]
+}
+
 proc bench::figure {name value} {
     puts [format "%s = %.4g" $name $value]
 }

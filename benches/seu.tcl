@@ -108,32 +108,21 @@ proc seu::pairs {devices} {
 
 # searching
 
-# Bisection on a log scale between the least and the greatest charge, for
-# the given steps in all, the greatest first and then the least. upsets is a
-# command that takes a charge in fC and returns 1 when it upsets the cell.
-# The result holds the bound at which the search ended, or the least
-# charge found to upset with the greatest found not to.
+# The least charge that upsets the cell, by bench::bisect between the
+# least and the greatest charge. upsets is a command that takes a charge in
+# fC and returns 1 when it upsets the cell. The result holds the bound at
+# which the search ended, or the least charge found to upset with the
+# greatest found not to.
 proc seu::search {upsets} {
     variable least
     variable greatest
     variable steps
-    if {![{*}$upsets $greatest]} {
-        return [dict create bound greatest charge $greatest]
+    set found [bench::bisect $upsets $least $greatest $steps]
+    switch -- [dict get $found bound] {
+        greatest { return [dict create bound greatest charge $greatest] }
+        least { return [dict create bound least charge $least] }
     }
-    if {[{*}$upsets $least]} {
-        return [dict create bound least charge $least]
-    }
-    set low $least
-    set high $greatest
-    for {set run 3} {$run <= $steps} {incr run} {
-        set charge [expr {sqrt($low * $high)}]
-        if {[{*}$upsets $charge]} {
-            set high $charge
-        } else {
-            set low $charge
-        }
-    }
-    return [dict create bound "" charge $high below $low]
+    return [dict create bound "" charge [dict get $found above] below [dict get $found below]]
 }
 
 # The least measured charge of the results, each a dict with name and

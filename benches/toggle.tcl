@@ -189,32 +189,24 @@ proc toggle::judge {waveform period vdd} {
     return [dict replace $result inside 1]
 }
 
-# Bisection on a log scale between the lowest and the highest rate, for
-# the given steps in all, the highest rate first and then the lowest. probe
-# is a command that takes a rate and returns 1 inside the window. The
-# result is the highest rate found inside, with the bracket of the last
+# The highest rate inside the window, by bench::bisect between the lowest
+# and the highest rate. probe is a command that takes a rate and returns 1
+# inside the window. The result is that rate with the bracket of the last
 # step, or the bound at which the search ended.
 proc toggle::search {probe} {
     variable lowest
     variable highest
     variable steps
-    if {[{*}$probe $highest]} {
-        return [dict create bound highest rate $highest runs 1]
+    set found [bench::bisect [list toggle::outside $probe] $lowest $highest $steps]
+    switch -- [dict get $found bound] {
+        greatest { return [dict create bound highest rate $highest runs 1] }
+        least { return [dict create bound lowest rate $lowest runs 2] }
     }
-    if {![{*}$probe $lowest]} {
-        return [dict create bound lowest rate $lowest runs 2]
-    }
-    set low $lowest
-    set high $highest
-    for {set run 3} {$run <= $steps} {incr run} {
-        set rate [expr {sqrt($low * $high)}]
-        if {[{*}$probe $rate]} {
-            set low $rate
-        } else {
-            set high $rate
-        }
-    }
-    return [dict create bound "" rate $low above $high runs $steps]
+    return [dict create bound "" rate [dict get $found below] above [dict get $found above] runs $steps]
+}
+
+proc toggle::outside {probe rate} {
+    return [expr {![{*}$probe $rate]}]
 }
 
 # runs
