@@ -646,7 +646,12 @@ lsup_x1's worst VDD current comes from the ramp with VDD first, 1 us after
 VDD stands, and its worst VDDL current from its thin input inverter with A
 high and VDD off. lsdn_x1 draws almost nothing from VDD, whose only part in
 the cell is the band, and its VDDL current with VDD off is the leakage of
-its thin devices. No case draws a crowbar current. The VDD current of
+its thin devices. Neither cell draws a crowbar current at these points.
+While the second supply rises, both draw one until the cell resolves.
+lsdn_x1 draws it from VDDL while VDD rises with A following it, and lsup_x1
+draws it from VDD while VDDL rises under a latch that came up opposite to A.
+The bench does not measure this current, because it takes every current
+with a supply off or standing. The VDD current of
 lsup_x1 with VDDL off at ss, 125 C and 3.0 V equals that of the hold bench
 at the same point within 1 % (order-3.1). tests/supply_order.test also holds
 the bench to its cases, to the worse current of each supply in either order,
